@@ -135,9 +135,6 @@ def transconductor():
     sheet.stack("p", "MTN", 12, 60, "sn", "pbias", "vdd", "vdd")
     sheet.note("R = 4.65 Mohm, D = 1 + gm R / 2 near 8 with the pair in moderate inversion")
     sheet.resistor("RD", R_LENGTH, R_SEGMENTS, "sp", "sn", "vss")
-    sheet.wire("sp", "60f")
-    sheet.wire("sn", "60f")
-    sheet.note("sp, sn: tails and R ends run across the pair, 60 fF")
 
     sheet.at(0, -100)
     sheet.note("input pair, 100 um2 each, wells on their own sources for tail headroom")
@@ -148,9 +145,6 @@ def transconductor():
         for part in range(4):
             sheet.mos("n", f"MD{side.upper()}{part + 1}", UNIT_W * DIODE_UNITS / 4, UNIT_L,
                       f"d{side}", f"d{side}", "ns", "vss")
-    sheet.wire("dp", "100f")
-    sheet.wire("dn", "100f")
-    sheet.note("dp, dn: diode gate lines along the leg arrays, 100 fF")
 
     sheet.at(0, 200)
     sheet.note("legs: fixed 31 units, binary 1 to 16 units, weak inversion, 50 um2 a unit")
@@ -188,8 +182,6 @@ def transconductor():
     sheet.stack("p", "MON", 2, 160, "csn", "cmc", "vdd", "vdd")
     sheet.mos("l", "MKP", 4, 1, "outp", "pbias", "csp", "vdd")
     sheet.mos("l", "MKN", 4, 1, "outn", "pbias", "csn", "vdd")
-    sheet.wire("cmc", "100f")
-    sheet.note("cmc: source gate line shared along the row, 100 fF")
     sheet.note("Miller capacitors around the sources make the CMFB output the dominant pole, 1.5 pF each")
     sheet.mim("CMP", MILLER, "outp", "cmc")
     sheet.mim("CMN", MILLER, "outn", "cmc")
