@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
-LEAVES := transconductor cmfb integrator_cap strongarm ref_ladder bias
+LEAVES := transconductor cmfb integrator_cap integrator_c1 integrator_c2 strongarm ref_ladder bias
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all help netlists venv test calibrate signoff corners comparator plots clean

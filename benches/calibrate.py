@@ -2,7 +2,7 @@
 """Whole-circuit calibration of larkgm, then the cutoff of the filter at the trimmed code.
 
 The first deck runs larkgm with cal_search in co-simulation from en to done.
-The second holds lpf_core at the code that the first one left and takes its
+The second holds the filter at the code that the first one left and takes its
 AC response, because ngspice cannot run an AC analysis from the end state of
 a co-simulated transient.
 """
@@ -24,6 +24,11 @@ PERIOD = 1.0 / 32768
 # by clock edges while en is still low.
 EN_AT = 3.5 * PERIOD
 STOP = EN_AT + 245 * PERIOD
+
+# A net of gm1 that the flat extraction of lpf_core names xgm1_sp and the
+# schematic names xgm1.sp. The transient reads it under the name that the
+# netlist given by signoff holds, so the log shows which core was simulated.
+PROBE_NET = "sp"
 
 BENCH = """\
 * SUPPLY AND REFERENCES
@@ -61,6 +66,7 @@ renable enablesource en 1k
 
 .save v(en) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe)
 + v(xdut.precharge) v(xdut.xcal.rop) v(xdut.xcal.ron) v(xdut.xcal.capa) v(xdut.xcal.capb)
++ v(xdut.xfilter.xcore.{probe})
 
 .control
 tran 0.2u {stop} uic
@@ -91,6 +97,7 @@ meas tran margin2 find decision when v(xdut.strobe)=strobe_low rise=2
 meas tran margin3 find decision when v(xdut.strobe)=strobe_low rise=3
 meas tran margin4 find decision when v(xdut.strobe)=strobe_low rise=4
 meas tran margin5 find decision when v(xdut.strobe)=strobe_low rise=5
+meas tran core_probe find v(xdut.xfilter.xcore.{probe}) at={stop_read}
 meas tran level0 find v(code0) at={stop_read}
 meas tran level1 find v(code1) at={stop_read}
 meas tran level2 find v(code2) at={stop_read}
@@ -106,10 +113,10 @@ wrdata {wave} decision rep_cm v(xdut.strobe)
 AC = """calibrate cutoff at the trimmed code
 .include {header}
 .include {netlist}
-.include {root}/spice/lpf_core.spice
+.include {root}/spice/filter.spice
 
 xbias ibias pbias vdd 0 bias
-xcore inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd 0 lpf_core
+xfilter inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd 0 filter
 {codes}
 {bench}
 .control
@@ -121,6 +128,20 @@ wrdata {table} gain_db
 .endc
 .end
 """
+
+
+def core_netlist(netlist):
+    """Return 'extracted' or 'schematic' for the lpf_core that the netlist defines."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    start = text.find(".subckt lpf_core ")
+    if start < 0 or text.find(".subckt lpf_core ", start + 1) >= 0:
+        raise MeasureError(f"{netlist} must define lpf_core exactly once")
+    body = text[start:text.find(".ends", start)]
+    if f" xgm1_{PROBE_NET} " in body.replace("\n", " "):
+        return "extracted"
+    if "\nxgm1 " in body:
+        return "schematic"
+    raise MeasureError(f"lpf_core in {netlist} is neither the schematic nor the extraction")
 
 
 def run_deck(text, name, workdir):
@@ -152,11 +173,13 @@ def main():
 
     common = dict(header=header, netlist=netlist, root=ROOT, bench=BENCH)
     try:
+        kind = core_netlist(netlist)
+        probe = f"xgm1_{PROBE_NET}" if kind == "extracted" else f"xgm1.{PROBE_NET}"
         text = run_deck(TRANSIENT.format(
-            library=library, half_vdd=vdd / 2, strobe_low=0.1 * vdd, half=PERIOD / 2 - 5e-9, period=PERIOD, en_at=EN_AT,
+            probe=probe, library=library, half_vdd=vdd / 2, strobe_low=0.1 * vdd, half=PERIOD / 2 - 5e-9, period=PERIOD, en_at=EN_AT,
             en_edge=EN_AT + 5e-9, stop=STOP, stop_read=STOP - PERIOD, wave=workdir / "calibration.txt",
             **common), "transient", workdir)
-        names = ["t_en", "t_done", "rep_cm_strobe1"] + [f"rep_cm_min{index}" for index in range(1, 6)]
+        names = ["t_en", "t_done", "rep_cm_strobe1", "core_probe"] + [f"rep_cm_min{index}" for index in range(1, 6)]
         names += [f"margin{index}" for index in range(1, 6)] + [f"level{bit}" for bit in range(5)]
         figures = read_results(text, names)
         code = code_from_levels([figures[f"level{bit}"] for bit in range(5)], vdd)
@@ -171,6 +194,7 @@ def main():
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
 
+    print(f"calibrate: lpf_core {kind}, v({probe}) = {figures['core_probe']:.4g} V at the end", file=sys.stderr)
     margins = [abs(figures[f"margin{index}"]) for index in range(1, 6)]
     print(f"fc_hz = {fc:.5g}")
     print(f"cal_ms = {(figures['t_done'] - figures['t_en']) * 1e3:.5g}")
@@ -180,6 +204,7 @@ def main():
     print(f"rep_cm_strobe1_v = {figures['rep_cm_strobe1']:.4g}")
     print(f"margin_min_mv = {min(margins) * 1e3:.4g}")
     print(f"passband_db = {data['gain_db'][0]:.4g}")
+    print(f"core_extracted = {1 if kind == 'extracted' else 0}")
     return 0
 
 

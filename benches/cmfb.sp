@@ -1,7 +1,7 @@
 common-mode loop gain of node 1, the output node and the replica, code 13
 
 * The loops are broken between each CMFB output and the source gates it drives
-* (the cmc_drive and cmc ports of lpf_node and the calibrator) by a 0 V source
+* (the cmc ports of lpf_core and the calibrator) by a 0 V source
 * (vbreak) and a 0 A current source (ibreak), so the operating point is the closed
 * loop's own. Two AC runs per loop, one injecting voltage and one current, give the
 * loop gain with the loading of both sides (double injection):
@@ -12,7 +12,6 @@ common-mode loop gain of node 1, the output node and the replica, code 13
 * break. A break with them on the CMFB side leaves the CMFB and Miller path closed as a
 * positive local loop, and the return ratio there gives no usable margin.
 
-.include spice/lpf_core.spice
 .include spice/calibrator.spice
 
 * SUPPLY, BIAS AND CODE 13
@@ -37,13 +36,12 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * FILTER
-* the two nodes of lpf_core, wired as there, with the breaks added
-xnode1 inp inn outn outp n1p n1n vcm drive1 cmc1 pbias code0 code1 code2 code3 code4 vdd 0
-+ lpf_node units={c1_units}
+* lpf_core with its two CMFBs, wired as in the filter cell, with the breaks added
+xcore inp inn outp outn n1p n1n cmc1 cmc2 pbias code0 code1 code2 code3 code4 vdd 0 lpf_core
+xcmfb1 n1p n1n vcm drive1 pbias vdd vdd 0 cmfb
 vbreak1 cmc1 drive1 dc 0 ac 0
 ibreak1 0 cmc1 dc 0 ac 0
-xnode2 n1p n1n outn outp outp outn vcm drive2 cmc2 pbias code0 code1 code2 code3 code4 vdd 0
-+ lpf_node units={c2_units}
+xcmfb2 outp outn vcm drive2 pbias vdd vdd 0 cmfb
 vbreak2 cmc2 drive2 dc 0 ac 0
 ibreak2 0 cmc2 dc 0 ac 0
 

@@ -1,6 +1,6 @@
 * larkgm
 
-.include spice/lpf_core.spice
+.include spice/filter.spice
 .include spice/calibrator.spice
 .include spice/cal_logic.spice
 
@@ -11,7 +11,7 @@
 xbias ibias pbias vdd vss bias
 
 * FILTER
-xcore inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd vss lpf_core
+xfilter inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd vss filter
 
 * CALIBRATION LOOP
 xcal vrefp vrefn code0 code1 code2 code3 code4 rep_en rep_enn chop chopn

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generates strongarm, ref_ladder and integrator_cap (.sch and .sym) beside this script.
+"""Generates strongarm, ref_ladder, integrator_cap, integrator_c1 and integrator_c2 (.sch and .sym) beside this script.
 
-Edit the sizes here and rerun it, because the six files are overwritten. Nets are joined by
+Edit the sizes here and rerun it, because the ten files are overwritten. Nets are joined by
 labels, so the schematics carry no wires.
 """
 from pathlib import Path
@@ -208,7 +208,32 @@ def integrator_cap():
     s.write(HERE / "integrator_cap.sch")
 
 
+# DRAWN INTEGRATING CAPACITORS
+# plain counts, because LVS compares the flattened halves and never evaluates units
+HALVES = {"integrator_c1": 221, "integrator_c2": 107}
+
+
+def integrator_array(cell, half):
+    left = [("a", "inout")]
+    right = [("b", "inout"), ("vss", "inout")]
+    symbol(HERE / f"{cell}.sym", cell, left, right)
+    s = Schematic()
+    ports(s, left + right)
+    s.text(-600, -560, f"floating capacitor of {2 * half} x 0.25 pF, cap_mim_m3_1, two antiparallel halves of {half}", 0.35)
+    s.text(-600, -520, f"unit {UNIT_SIDE} x {UNIT_SIDE} um, 0.25 pF at tt with its perimeter term", 0.25)
+    s.text(-600, -490, "vss only holds the layout's dummy ring, whose units have both plates on vss", 0.25)
+    template = ("name={name}\nmodel=cap_mim_m3_1\nW=" + str(UNIT_SIDE) + "\nL=" + str(UNIT_SIDE) +
+                "\nMF=" + str(half) + "\nspiceprefix=X")
+    s.device("sky130_fd_pr/cap_mim_m3_1.sym", 0, 0, template.format(name="C1"),
+             {"c0": (0, -30), "c1": (0, 30)}, {"c0": "a", "c1": "b"})
+    s.device("sky130_fd_pr/cap_mim_m3_1.sym", 200, 0, template.format(name="C2"),
+             {"c0": (0, -30), "c1": (0, 30)}, {"c0": "b", "c1": "a"})
+    s.write(HERE / f"{cell}.sch")
+
+
 if __name__ == "__main__":
     strongarm()
     ref_ladder()
     integrator_cap()
+    for cell, half in HALVES.items():
+        integrator_array(cell, half)

@@ -1,7 +1,7 @@
-* lpf_core with its bias cell, bench sources and the ADC load
+* the filter with its bias cell, bench sources and the ADC load
 * needs .param code and vdiff, and the vdd and vcm sources, in the deck
 
-.include spice/lpf_core.spice
+.include spice/filter.spice
 
 * CODE BITS
 .param bit0 = {code - 2 * floor(code / 2)}
@@ -29,4 +29,4 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 xbias ibias pbias vdd 0 bias
-xcore inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd 0 lpf_core
+xfilter inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd 0 filter
