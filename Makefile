@@ -1,22 +1,28 @@
 # larkgm build and checks
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 LEAVES := transconductor cmfb integrator_cap integrator_c1 integrator_c2 strongarm ref_ladder bias
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all help netlists venv test calibrate signoff corners comparator plots clean
-all: netlists cosim
+all: netlists cosim layout extracted
 
 help:
-	@echo "make all         leaf netlists and the cal_search co-simulation library"
+	@echo "make all         leaf netlists, the co-simulation library, the core layout and its merged extraction"
+	@echo "make layout      Magic draws lpf_core, transconductor and both capacitor arrays into build/layout"
+	@echo "make extracted   signoff extract of lpf_core and transconductor, parallel fingers merged"
 	@echo "make calibrate   whole-circuit calibration at tt (the main job)"
 	@echo "make test        measurement-script and search-logic tests"
-	@echo "make signoff     signoff run on signoff/larkgm.toml, every bench at every corner"
+	@echo "make signoff     signoff run on each configuration in signoff/, as CI does"
 	@echo "make corners     whole-circuit calibration at the three corners, for the datasheet plots"
 	@echo "make comparator  StrongARM offset over 30 mismatch samples at the three corners (about 6 minutes)"
+	@echo "make crossings   shortest benches and calibrate at the four crossing corners"
+	@echo "make mismatch    calibrate at tt over 30 fixed-seed mismatch samples"
 	@echo "make plots       datasheet plots from the last calibrate run at the three corners"
+	@echo "make layout-png  doc/layout.png from the last layout build"
 	@echo "make clean       remove build/"
 
 # PYTHON
@@ -38,6 +44,7 @@ calibrate: all
 	signoff sim signoff/larkgm.toml calibrate --corner tt
 
 signoff: all
+	signoff run signoff/lpf_core.toml
 	signoff run signoff/larkgm.toml
 
 corners: all

@@ -199,6 +199,7 @@ def main():
     print(f"fc_hz = {fc:.5g}")
     print(f"cal_ms = {(figures['t_done'] - figures['t_en']) * 1e3:.5g}")
     print(f"code = {code}")
+    print(f"code_margin = {min(code, 31 - code)}")
     # lowest common mode while the replica integrates, from precharge release to strobe
     print(f"rep_cm_min_v = {min(figures[f'rep_cm_min{index}'] for index in range(1, 6)):.4g}")
     print(f"rep_cm_strobe1_v = {figures['rep_cm_strobe1']:.4g}")

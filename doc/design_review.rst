@@ -94,8 +94,78 @@ table keeps each finding, what was done about it and the run that covers it.
      - Tail overdrive of 0.2 V at most.
      - alpha bench sweeps to 300 mV differential at every corner,
        ss_cold included.
+   * - R11
+     - Every trimmed cutoff landed high: 152.8 Hz at tt, 150.1 to
+       155.0 Hz at the other corners and crossings, and up to 155.5 Hz over
+       seven mismatch samples.
+     - high
+     - The replica's threshold sat 3.4 percent above the 150 Hz point on
+       average. C_rep at 165 units was already 1.3 percent above the hand
+       value, the chop reverses the replica's own Miller capacitors, and
+       the transconductor's mirror pole (about 8 us) both raises the
+       filter's Q and costs the replica charge at the chop. C_rep is now
+       162 units (40.5 pF).
+     - calibrate at the three corners (CI) and the four crossings
+       (make crossings), on the extracted core.
+   * - R12
+     - The trim range was nearly spent at two crossings (codes 2 and 30).
+     - medium
+     - calibrate prints code_margin, the distance to the nearer end of the
+       range.
+     - calibrate at every corner (CI) and make crossings.
+   * - R13
+     - Noise at the high-code crossing was 84.1 uV, 6.6 percent under the
+       limit.
+     - medium
+     - None needed. It is watched on the extracted core.
+     - noise in signoff/lpf_core.toml (CI), make crossings.
+   * - R14
+     - The move from the planned 84/42 pF to 112/56 pF with 50 um2 mirror
+       units was never reviewed.
+     - accepted
+     - Accepted. Noise times capacitance is set by the linear range that
+       alpha needs, and the legs' flicker noise does not fall with C.
+     - noise and supply_current rows; lpf_core's area in the datasheet.
+   * - R15
+     - The capacitor cell set each half's count by an expression of a
+       parameter passed down two levels, which LVS cannot compare.
+     - high
+     - The drawn core uses integrator_c1 and integrator_c2 with plain
+       counts (halves of 221 and 107). The arrays were proved first on a
+       small scratch array with signoff extract.
+     - lvs in signoff/lpf_core.toml (CI).
+   * - R16
+     - The planted circuit fault shortened the resistor in the schematic
+       alone, so it would not reach the extracted transconductor.
+     - high
+     - The layout script reads every size from the leaf netlists. The
+       fault now cuts the resistor's segment count in the generator, which
+       moves schematic and layout together.
+     - faults check of signoff/larkgm.toml (CI).
+   * - R17
+     - calibrate included the schematic lpf_core after the extraction, so
+       the include order would decide which core ran.
+     - high
+     - No deck includes lpf_core's schematic. It comes only from the
+       netlist that signoff gives, and calibrate probes the net xgm1_sp,
+       which only the flat extraction has, and prints core_extracted.
+     - calibrate's log at every corner (CI).
+   * - R18
+     - The cmfb bench could not break its loops inside a flat extraction.
+     - medium
+     - The CMFBs sit one level up in the filter cell. lpf_core brings out
+       n1p, n1n, cmc1 and cmc2, and the bench breaks each loop between a
+       CMFB and the extracted core.
+     - cmfb_phase_margin row on the extracted core (CI).
+   * - R19
+     - Unit fingers could push an extracted calibrate run past its
+       time-out.
+     - medium
+     - The benches simulate the project's own copy of the extraction with
+       parallel fingers merged into one device of summed width (no m).
+     - the timed calibrate run at ss_cold and CI's duration, in the
+       datasheet.
 
-The move past 84/42 pF, with the larger mirror units, changes the area
-and current budgets of the plan (filter current 2.0 uA at tt against the
-planned 1.7 uA, about 0.1 mm2 of MIM). That change has not been through a
-review of its own yet.
+The move past 84/42 pF, with the larger mirror units, is R14.
+R11 to R19 come from a second review of the first whole circuit and of the
+plan for the drawn core.

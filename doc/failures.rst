@@ -103,6 +103,29 @@ Search never reset in co-simulation
    the search reset only on a clock edge while en was low. The calibrate
    bench had one such edge. Enable now rises 3.5 clock periods after start.
 
+Layout of the core
+------------------
+
+Extracted Gm 2.2 percent under the schematic
+   The first drawn transconductor folded the 5.16 mm degeneration resistor
+   into 200 segments of 25.8 um, while the schematic had 8 segments of
+   645 um. Each res_high_po segment carries a contact head of about 0.7 kohm
+   and 0.25 um of extra body length in the kit's model, so the drawn
+   resistor was about 4 percent higher and Gm at code 13 read 71.9 nS
+   against 73.5 nS (alpha bench at tt, extracted and schematic). The
+   schematic now carries the drawn segmentation, 200 segments of 24.8 um,
+   which keeps 4.65 Mohm with the heads, and the layout script takes the
+   count and length from it.
+
+Extra capacitance across the integrating capacitors
+   With the kit generator's full top-plate contact, Magic counted the met4
+   over each MIM unit as met3 to met4 overlap, about 14 fF a unit between a
+   and b, although the capacitor's top plate lies between the two. The
+   contact is now a centred column over 20 percent of the plate, which
+   leaves about 5.7 fF a unit (2.5 pF on C1, 1.2 pF on C2). The extraction
+   still reads C1 and C2 about 2.3 percent high, and the trim is centred on
+   the extracted figures.
+
 Measurement scripts
 -------------------
 

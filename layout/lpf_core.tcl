@@ -1,0 +1,1295 @@
+# TRANSCONDUCTOR
+
+namespace eval tc {
+    variable flip 0
+    variable width 0
+    variable cells {}
+    variable requests {}
+    variable segments {}
+    variable tracks {}
+    variable track_pitch 0.65
+    variable channel_y 0
+    variable rails {vss vdd pbias en code0 code1 code2 code3 code4}
+}
+
+# GEOMETRY HELPERS
+
+proc tc::g {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc tc::X {x} {
+    variable flip
+    variable width
+    if {$flip} {return [expr {$width - $x}]}
+    return $x
+}
+
+proc tc::rect {layer x1 y1 x2 y2} {
+    set x1 [X $x1]
+    set x2 [X $x2]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# absolute coordinates, no mirroring
+proc tc::arect {layer x1 y1 x2 y2} {
+    variable flip
+    set keep $flip
+    set flip 0
+    rect $layer $x1 $y1 $x2 $y2
+    set flip $keep
+}
+
+proc tc::via1 {x y} {
+    arect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    arect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
+    arect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc tc::via2 {x y} {
+    arect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    arect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    arect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc tc::via3 {x y} {
+    arect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    arect metal4 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+    arect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# DEVICE PLACEMENT
+
+proc tc::cell {device args} {
+    variable cells
+    set key [list $device {*}$args]
+    if {![dict exists $cells $key]} {
+        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    }
+    return [dict get $cells $key]
+}
+
+proc tc::place {device params xc yc {orient ""}} {
+    variable flip
+    set name [cell $device {*}$params]
+    box values 0 0 0 0
+    if {$flip && $orient eq "mirror"} {
+        getcell $name h child 0 0 parent [g [X $xc]]um [g $yc]um
+    } else {
+        getcell $name child 0 0 parent [g [X $xc]]um [g $yc]um
+    }
+}
+
+# Every terminal reaches its net's channel track by one vertical metal2 stub.
+proc tc::stub {net x y {endvia via1}} {
+    variable requests
+    lappend requests [list $net [g $x] [g $y] $endvia]
+}
+
+proc tc::segment {net x y1 y2} {
+    variable segments
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    lappend segments [list $net $x $y1 $y2]
+    arect metal2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+}
+
+# a MOS of nf fingers, strips named left to right, gate reached from its lower bar
+proc tc::mos_stubs {w l nf yc strips gate gate_offset} {
+    set pitch [expr {$l + 0.29}]
+    set stubs {}
+    set k 0
+    foreach net $strips {
+        if {$net ne ""} {
+            lappend stubs [list $net [expr {($k - $nf / 2.0) * $pitch}] [expr {$yc - $w / 2.0 + 0.16}]]
+        }
+        incr k
+    }
+    if {$gate ne ""} {
+        lappend stubs [list $gate $gate_offset [expr {$yc - $w / 2.0 - 0.3125}]]
+    }
+    return $stubs
+}
+
+proc tc::mos {device w l nf xc yc strips gate gate_offset} {
+    place $device [list w $w l $l nf $nf guard 0] $xc $yc
+    set pitch [expr {$l + 0.29}]
+    foreach stub [mos_stubs $w $l $nf $yc $strips $gate $gate_offset] {
+        lassign $stub net dx y
+        via1 [X [expr {$xc + $dx}]] $y
+        stub $net [X [expr {$xc + $dx}]] $y none
+    }
+    if {$gate ne ""} {
+        set left [expr {$xc - $nf / 2.0 * $pitch + 0.3}]
+        set right [expr {$xc + $nf / 2.0 * $pitch - 0.3}]
+        set xg [expr {$xc + $gate_offset}]
+        set x1 [expr {min($left, $xg - 0.13)}]
+        set x2 [expr {max($right, $xg + 0.13)}]
+        rect metal1 $x1 [expr {$yc - $w / 2.0 - 0.39}] $x2 [expr {$yc - $w / 2.0 - 0.235}]
+    }
+}
+
+proc tc::extent {net y} {
+    variable tracks
+    set yt [dict get $tracks $net]
+    return [list [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+}
+
+# 1 when stubs given as {net x y} in absolute x keep metal2 spacing to every stub placed
+proc tc::clear {stubs} {
+    variable requests
+    foreach new $stubs {
+        lassign $new net x y
+        lassign [extent $net $y] y1 y2
+        foreach old $requests {
+            lassign $old onet ox oy
+            if {abs($ox - $x) >= 0.45 || ($onet eq $net && abs($ox - $x) < 0.01)} continue
+            lassign [extent $onet $oy] o1 o2
+            if {$o1 > $y2 + 0.5 || $o2 < $y1 - 0.5} continue
+            return 0
+        }
+    }
+    return 1
+}
+
+proc tc::apart {stubs} {
+    foreach a $stubs {
+        foreach b $stubs {
+            set dx [expr {abs([lindex $a 1] - [lindex $b 1])}]
+            if {$dx > 0.01 && $dx < 0.45} {return 0}
+        }
+    }
+    return 1
+}
+
+proc tc::other {net} {
+    if {$net eq "pbias"} {return $net}
+    return [string map {p n} $net]
+}
+
+# first x from start (p frame) where a device's stubs, and its mirror's, are clear
+proc tc::fit {start stubs {mirrored 1} {steps 400}} {
+    variable width
+    for {set step 0} {$step < $steps} {incr step} {
+        set x [expr {$start + 0.05 * $step}]
+        set all {}
+        foreach stub $stubs {
+            lassign $stub net dx y
+            lappend all [list $net [expr {$x + $dx}] $y]
+            if {$mirrored} {
+                lappend all [list [other $net] [expr {$width - $x - $dx}] $y]
+            }
+        }
+        if {[clear $all] && [apart $all]} {return $x}
+    }
+    error "transconductor: no room for stubs near x $start"
+}
+
+# TAPS
+
+proc tc::tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        set diff psubdiff
+        set cont psubdiffcont
+    } else {
+        set diff nsubdiff
+        set cont nsubdiffcont
+    }
+    rect $diff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect $cont [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]
+        rect viali [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]
+    } else {
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect $cont [expr {$xm - 0.085}] [expr {$y1 + 0.2}] [expr {$xm + 0.085}] [expr {$y2 - 0.2}]
+        rect viali [expr {$xm - 0.085}] [expr {$y1 + 0.2}] [expr {$xm + 0.085}] [expr {$y2 - 0.2}]
+    }
+}
+
+proc tc::ring {kind x1 y1 x2 y2 {wide 0.6}} {
+    tap $kind $x1 $y1 $x2 [expr {$y1 + $wide}]
+    tap $kind $x1 [expr {$y2 - $wide}] $x2 $y2
+    tap $kind $x1 $y1 [expr {$x1 + $wide}] $y2
+    tap $kind [expr {$x2 - $wide}] $y1 $x2 $y2
+}
+
+# NETLIST
+
+proc tc::read_netlist {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set devices [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^[Xx](\S+)\s+(.*)$} $line -> name rest]} continue
+        set fields [regexp -all -inline {\S+} $rest]
+        set nets {}
+        set params [dict create]
+        set model ""
+        foreach field $fields {
+            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
+                dict set params [string tolower $key] $value
+            } elseif {$model eq "" && [string match sky130_* $field]} {
+                set model [string range $field 15 end]
+            } elseif {$model eq ""} {
+                lappend nets $field
+            }
+        }
+        dict set devices [string toupper $name] [dict create nets $nets model $model \
+            w [dict get $params w] l [dict get $params l]]
+    }
+    return $devices
+}
+
+proc tc::size {devices name key} {
+    return [dict get $devices $name $key]
+}
+
+# NMOS UNIT ARRAYS
+
+# Columns of one side. Leg remainders sit at the foot of a column and leave
+# downward; the diode and fixed units fill the column tops and leave upward.
+proc tc::plan_columns {counts rows} {
+    set legs {}
+    set columns {}
+    foreach bit {4 3 2 1 0} {
+        set n [dict get $counts leg$bit]
+        while {$n >= $rows} {
+            lappend columns [list {} 0 leg$bit $rows]
+            incr n -$rows
+        }
+        if {$n > 0} {lappend legs [list leg$bit $n]}
+    }
+    set fixed [dict get $counts fixed]
+    set diode [dict get $counts diode]
+    set mixed {}
+    foreach leg [lsort -integer -index 1 $legs] {
+        lassign $leg bit n
+        set need [expr {$rows - $n}]
+        if {$fixed >= $need && ($fixed - $need) % $rows != 1} {
+            lappend mixed [list fixed $need $bit $n]
+            incr fixed -$need
+        } else {
+            lappend mixed [list diode $need $bit $n]
+            incr diode -$need
+        }
+    }
+    if {$fixed % $rows != 0 || $diode % $rows != 0 || $diode < 0} {
+        error "transconductor: unit counts do not fill $rows-row columns"
+    }
+    set full {}
+    for {set i 0} {$i < $fixed / $rows} {incr i} {lappend full [list fixed $rows {} 0]}
+    for {set i 0} {$i < $diode / $rows} {incr i} {lappend full [list diode $rows {} 0]}
+
+    # full columns outside, legs inside, largest leg in the middle
+    set order {}
+    set mixed [lsort -integer -index 1 $mixed]
+    foreach column $mixed {
+        if {[llength $order] % 2} {set order [linsert $order 0 $column]} else {lappend order $column}
+    }
+    set order [concat $columns $order]
+    set left 1
+    foreach column $full {
+        if {$left} {set order [linsert $order 0 $column]} else {lappend order $column}
+        set left [expr {!$left}]
+    }
+    return $order
+}
+
+proc tc::nmos_array {columns rows wu lu x0 y0 nets} {
+    set px [expr {$lu + 1.0}]
+    set py [expr {$wu + 1.2}]
+    set half [expr {($lu + 0.29) / 2.0}]
+    set all [concat [list dummy] $columns [list dummy]]
+    set ncol [llength $all]
+    set xa [expr {$x0 + 1.4 + $lu / 2.0 + 0.29}]
+    set ya [expr {$y0 + 1.4 + $wu / 2.0 + 0.44}]
+    set ylist {}
+    set taps {}
+    set y $ya
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend ylist $y
+        set y [expr {$y + $py}]
+        # substrate tap rows keep every unit within the latch-up distance
+        if {$r % 6 == 5 && $r < $rows - 1} {
+            lappend taps [expr {$y - $py / 2.0 + 0.7}]
+            set y [expr {$y + 1.4}]
+        }
+    }
+    set ytop [lindex $ylist end]
+
+    # guard ring
+    set rx1 $x0
+    set ry1 $y0
+    set rx2 [expr {$xa + ($ncol - 1) * $px + $lu / 2.0 + 0.29 + 1.4}]
+    set ry2 [expr {$ytop + $wu / 2.0 + 0.44 + 0.8}]
+    ring p $rx1 $ry1 $rx2 $ry2
+    set yring [expr {$y0 + 0.3}]
+    foreach y $taps {
+        rect psubdiff [expr {$rx1 + 0.3}] [expr {$y - 0.25}] [expr {$rx2 - 0.3}] [expr {$y + 0.25}]
+        rect psubdiffcont [expr {$rx1 + 0.5}] [expr {$y - 0.085}] [expr {$rx2 - 0.5}] [expr {$y + 0.085}]
+        rect locali [expr {$rx1 + 0.3}] [expr {$y - 0.25}] [expr {$rx2 - 0.3}] [expr {$y + 0.25}]
+    }
+
+    for {set c 0} {$c < $ncol} {incr c} {
+        set xc [expr {$xa + $c * $px}]
+        foreach y $ylist {
+            place nfet_01v8 [list w $wu l $lu nf 1 guard 0] $xc $y
+        }
+    }
+
+    # gate bands between rows, dummies apart
+    for {set r 0} {$r < $rows - 1} {incr r} {
+        set yb1 [expr {[lindex $ylist $r] + $wu / 2.0 + 0.16}]
+        set yb2 [expr {[lindex $ylist [expr {$r + 1}]] - $wu / 2.0 - 0.16}]
+        rect metal1 [expr {$xa + $px - $half - 0.13}] $yb1 [expr {$xa + ($ncol - 2) * $px + $half + 0.13}] $yb2
+        foreach c [list 0 [expr {$ncol - 1}]] {
+            set xc [expr {$xa + $c * $px}]
+            rect metal1 [expr {$xc - $half - 0.13}] $yb1 [expr {$xc + $half + 0.13}] $yb2
+        }
+    }
+
+    set bands {}
+    for {set r 0} {$r < $rows - 1} {incr r} {
+        lappend bands [expr {([lindex $ylist $r] + [lindex $ylist [expr {$r + 1}]]) / 2.0}]
+    }
+
+    set downs {}
+    for {set c 0} {$c < $ncol} {incr c} {
+        set xc [expr {$xa + $c * $px}]
+        set xs [X [expr {$xc - $half}]]
+        set xd [X [expr {$xc + $half}]]
+        set column [lindex $all $c]
+        if {$column eq "dummy"} {
+            foreach x [list $xs $xd] {
+                foreach y [concat $ylist $bands] {via1 $x $y}
+                via1 $x $yring
+                segment vss $x $yring $ytop
+            }
+            continue
+        }
+        foreach y $ylist {via1 $xs $y}
+        stub [dict get $nets ns] $xs [lindex $ylist 0] none
+        lassign $column top ntop bottom nbottom
+        if {$ntop > 0} {
+            set net [dict get $nets $top]
+            set ys [lrange $ylist $nbottom end]
+            foreach y $ys {via1 $xd $y}
+            if {$top eq "diode"} {
+                foreach y $bands {if {$y > [lindex $ys 0]} {via1 $xd $y}}
+            }
+            stub $net $xd [lindex $ys 0] none
+        }
+        if {$nbottom > 0} {
+            set ys [lrange $ylist 0 [expr {$nbottom - 1}]]
+            foreach y $ys {via1 $xd $y}
+            lappend downs [list $bottom $xd [lindex $ys end]]
+        }
+    }
+    return [list $rx2 $ry2 $downs]
+}
+
+# CHANNEL ROUTING
+
+proc tc::assign_tracks {order} {
+    variable channel_y
+    variable track_pitch
+    variable tracks {}
+    set index 0
+    foreach net $order {
+        dict set tracks $net [expr {$channel_y + $index * $track_pitch}]
+        incr index
+    }
+    return [expr {$channel_y + $index * $track_pitch}]
+}
+
+proc tc::route {} {
+    variable requests
+    variable tracks
+    variable width
+    variable rails
+    set extent [dict create]
+    foreach request $requests {
+        lassign $request net x y endvia
+        set yt [dict get $tracks $net]
+        switch $endvia {
+            via1 {via1 $x $y}
+            via2 {via2 $x $y}
+        }
+        segment $net $x $y $yt
+        via2 $x $yt
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] x1 x2
+            dict set extent $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+        } else {
+            dict set extent $net [list $x $x]
+        }
+    }
+    dict for {net yt} $tracks {
+        if {[lsearch -exact $rails $net] >= 0} {
+            arect metal3 0 [expr {$yt - 0.165}] $width [expr {$yt + 0.165}]
+        } elseif {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] x1 x2
+            arect metal3 [expr {$x1 - 0.165}] [expr {$yt - 0.165}] [expr {$x2 + 0.165}] [expr {$yt + 0.165}]
+        }
+    }
+}
+
+# Stubs of different nets closer than metal2 spacing are design errors here.
+proc tc::check_segments {} {
+    variable segments
+    set sorted [lsort -real -index 1 $segments]
+    set count [llength $sorted]
+    set clashes {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $sorted $i] net x y1 y2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $sorted $j] other xo yo1 yo2
+            if {$xo - $x >= 0.42} break
+            if {$net eq $other && $xo - $x < 0.01} continue
+            if {$yo1 > $y2 + 0.5 || $yo2 < $y1 - 0.5} continue
+            lappend clashes [list $net $other [g $x] [g $xo] [g [expr {max($y1, $yo1)}]]]
+        }
+    }
+    return $clashes
+}
+
+proc tc::pin {net layer x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net c $layer
+    port make
+}
+
+# a small MOS pair, p side at x and its n twin mirrored, placed where its stubs fit
+proc tc::mos_pair {devices names start yc strips gate gate_offset {device nfet_01v8}} {
+    variable flip
+    lassign $names pname nname
+    set w [size $devices $pname w]
+    set l [size $devices $pname l]
+    set stubs [mos_stubs $w $l 1 $yc $strips $gate $gate_offset]
+    set x [fit $start $stubs]
+    foreach side {p n} name [list $pname $nname] {
+        set flip [expr {$side eq "n"}]
+        set nets $strips
+        set g $gate
+        if {$flip} {
+            set nets {}
+            foreach net $strips {lappend nets [other $net]}
+            set g [other $gate]
+        }
+        mos $device [size $devices $name w] [size $devices $name l] 1 $x $yc $nets $g $gate_offset
+    }
+    set flip 0
+    return [expr {$x + ($l + 0.29) / 2.0 + $gate_offset + 1.0}]
+}
+
+proc tc::mos_single {devices name start yc strips gate gate_offset {device nfet_01v8} {fingers 1}} {
+    set w [expr {[size $devices $name w] / $fingers}]
+    set l [size $devices $name l]
+    set stubs [mos_stubs $w $l $fingers $yc $strips $gate $gate_offset]
+    set x [fit $start $stubs 0]
+    mos $device $w $l $fingers $x $yc $strips $gate $gate_offset
+    return [expr {$x + $fingers * ($l + 0.29) / 2.0 + max($gate_offset, 0) + 1.0}]
+}
+
+# DRAW THE TRANSCONDUCTOR
+
+proc draw_transconductor {netlist} {
+    set devices [tc::read_netlist $netlist]
+    set tc::requests {}
+    set tc::segments {}
+    set tc::flip 0
+    cellname create transconductor
+    load transconductor
+    drc off
+    snap internal
+
+    # unit counts from the leg widths
+    set wu [tc::size $devices MLP0 w]
+    set lu [tc::size $devices MLP0 l]
+    set diode 0.0
+    foreach name {MDP1 MDP2 MDP3 MDP4} {set diode [expr {$diode + [tc::size $devices $name w]}]}
+    set counts [dict create diode [expr {round($diode / $wu)}] \
+        fixed [expr {round([tc::size $devices MFP w] / $wu)}]]
+    set total [expr {[dict get $counts diode] + [dict get $counts fixed]}]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set n [expr {round([tc::size $devices MLP$bit w] / $wu)}]
+        dict set counts leg$bit $n
+        incr total $n
+    }
+    set rows 0
+    for {set r 12} {$r <= 40} {incr r} {
+        if {$total % $r == 0 && ![catch {tc::plan_columns $counts $r} columns]} {
+            set rows $r
+            break
+        }
+    }
+    if {$rows == 0} {error "transconductor: no column plan for $total units"}
+
+    # NMOS ARRAYS
+    set x0 5.5
+    set y0 [expr {2.0 + 5 * $tc::track_pitch + 0.8}]
+    set px [expr {$lu + 1.0}]
+    set ncol [expr {[llength $columns] + 2}]
+    set ring_right [expr {$x0 + 1.4 + $lu + 0.58 + ($ncol - 1) * $px + 1.4}]
+    set tc::width [tc::g [expr {2.0 * ($ring_right + 1.0)}]]
+    set xm [expr {$tc::width / 2.0}]
+    foreach side {p n} {
+        set tc::flip [expr {$side eq "n"}]
+        set nets [dict create ns ns diode d$side fixed sum$side]
+        for {set bit 0} {$bit < 5} {incr bit} {dict set nets leg$bit leg$side$bit}
+        lassign [tc::nmos_array $columns $rows $wu $lu $x0 $y0 $nets] rx ry downs
+        foreach down $downs {
+            lassign $down leg x ytop
+            set bit [string index $leg end]
+            set yb [expr {2.0 + $bit * $tc::track_pitch}]
+            tc::segment leg$side$bit $x $yb $ytop
+            tc::via2 $x $yb
+            set xr [tc::X [expr {2.0 + 0.5 * $bit}]]
+            tc::arect metal3 [expr {min($x, $xr) - 0.165}] [expr {$yb - 0.165}] [expr {max($x, $xr) + 0.165}] [expr {$yb + 0.165}]
+            tc::stub leg$side$bit $xr $yb via2
+        }
+        tc::stub vss [tc::X [expr {$x0 + 0.3}]] [expr {$ry - 0.3}] via1
+    }
+    set tc::flip 0
+
+    # CHANNEL
+    set order {ns dp dn sump sumn vss legp0 legp1 legp2 legp3 legp4 legn0 legn1 legn2 legn3 legn4
+        vdd pbias en code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4
+        vcas vcasb csp csn outp outn cmc sp sn inp inn rdm mtp_1 mtp_2 mtn_1 mtn_2}
+    for {set k 1} {$k < 8} {incr k} {lappend order mop_$k mon_$k}
+    set tc::channel_y [expr {$ry + 1.5}]
+    set yend [tc::assign_tracks $order]
+    set yu [expr {$yend + 1.5}]
+
+    # ROW HEIGHTS
+    set y1 [expr {$yu + 4.0}]
+    set ywell [expr {$yu + 7.3}]
+    set y2 [expr {$yu + 11.3}]
+    set y3 [expr {$y2 + 4.5}]
+    set wo [tc::size $devices MOP1 w]
+    set lo [tc::size $devices MOP1 l]
+    set wt [tc::size $devices MTP1 w]
+    set lt [tc::size $devices MTP1 l]
+    set y4 [expr {$y3 + $wo / 2.0 + 2.0 + $wt / 2.0 + 0.5}]
+    set ytop_well [expr {$y4 + $wt / 2.0 + 2.0}]
+    set y5 [expr {$ytop_well + 2.0 + 16.6}]
+    set wi [expr {[tc::size $devices MIP w] / 2.0}]
+    set li [tc::size $devices MIP l]
+    # resistor halves, segment for segment as in the schematic
+    set count [llength [dict keys $devices RD*]]
+    if {$count < 2 || $count % 2} {error "degeneration resistor needs an even count of segments, not $count"}
+    set nseg [expr {$count / 2}]
+    set lseg [tc::size $devices RD1 l]
+    set ytop [tc::g [expr {$y5 + max($lseg / 2.0 + 2.2, 13.8) + 1.5}]]
+
+    # ROW 5: input quad, resistor halves, Miller capacitors
+    foreach {q nets} [list 0 {sp dp inp} 1 {sn dn inn}] {
+        lassign $nets source drain gate
+        foreach flip {0 1} {
+            set tc::flip $flip
+            set xq [expr {$xm + ($q - 1.5) * 6.0}]
+            tc::place pfet_01v8_lvt [list w $wi l $li nf 1 guard 1] $xq $y5
+            set half [expr {($li + 0.29) / 2.0}]
+            tc::via1 [tc::X [expr {$xq - $half}]] [expr {$y5 - $wi / 2.0 + 0.16}]
+            tc::stub $source [tc::X [expr {$xq - $half}]] [expr {$y5 - $wi / 2.0 + 0.16}] none
+            tc::via1 [tc::X [expr {$xq + $half}]] [expr {$y5 - $wi / 2.0 + 0.16}]
+            tc::stub $drain [tc::X [expr {$xq + $half}]] [expr {$y5 - $wi / 2.0 + 0.16}] none
+            set ybar [expr {$y5 - $wi / 2.0 - 0.3125}]
+            tc::via1 [tc::X $xq] $ybar
+            tc::stub $gate [tc::X $xq] $ybar none
+            # source tied to its own well ring
+            tc::rect locali [expr {$xq - $li / 2.0 - 0.29 - 0.46}] [expr {$y5 - 0.3}] [expr {$xq - $half + 0.05}] [expr {$y5 + 0.3}]
+        }
+    }
+    foreach side {p n} {
+        set tc::flip [expr {$side eq "n"}]
+        set n [expr {$nseg + 2}]
+        set xr [expr {$xm - 16.0 - $n * 0.83 / 2.0}]
+        tc::place res_high_po_0p35 [list w 0.35 l $lseg nx $n guard 0] $xr $y5
+        set top [expr {$y5 + $lseg / 2.0}]
+        set bottom [expr {$y5 - $lseg / 2.0}]
+        for {set k 0} {$k < $n} {incr k} {
+            set xs($k) [expr {$xr + ($k - ($n - 1) / 2.0) * 0.83}]
+        }
+        for {set k 1} {$k < $nseg} {incr k} {
+            set j [expr {$k + 1}]
+            if {$k % 2} {
+                tc::rect metal1 [expr {$xs($k) - 0.125}] [expr {$top + 1.0}] [expr {$xs($j) + 0.125}] [expr {$top + 1.5}]
+            } else {
+                tc::rect metal1 [expr {$xs($k) - 0.125}] [expr {$bottom - 1.5}] [expr {$xs($j) + 0.125}] [expr {$bottom - 1.0}]
+            }
+        }
+        # dummies shorted onto the end they flank
+        foreach {dummy end} [list 0 1 [expr {$n - 1}] $nseg] {
+            tc::rect metal1 [expr {$xs($dummy) - 0.125}] [expr {$bottom - 2.0}] [expr {$xs($dummy) + 0.125}] [expr {$top + 2.0}]
+            tc::rect metal1 [expr {min($xs($dummy), $xs($end)) - 0.125}] [expr {$bottom - 1.5}] [expr {max($xs($dummy), $xs($end)) + 0.125}] [expr {$bottom - 1.0}]
+        }
+        tc::via1 [tc::X $xs(1)] [expr {$bottom - 1.25}]
+        tc::stub s$side [tc::X $xs(1)] [expr {$bottom - 1.25}] none
+        tc::via1 [tc::X $xs($nseg)] [expr {$bottom - 1.25}]
+        tc::stub rdm [tc::X $xs($nseg)] [expr {$bottom - 1.25}] none
+
+        set xc [expr {$xr - $n * 0.83 / 2.0 - 4.0 - 14.5}]
+        tc::place cap_mim_m3_1 [list w 27 l 27] $xc $y5 mirror
+        tc::via2 [tc::X [expr {$xc + 13.6}]] [expr {$y5 - 13.4}]
+        tc::stub cmc [tc::X [expr {$xc + 13.6}]] [expr {$y5 - 13.4}] none
+        tc::rect metal4 [expr {$xc - 12.0}] [expr {$y5 - 16.4}] [expr {$xc - 11.0}] [expr {$y5 - 13.2}]
+        tc::via3 [tc::X [expr {$xc - 11.5}]] [expr {$y5 - 15.8}]
+        tc::rect metal3 [expr {$xc - 11.72}] [expr {$y5 - 16.6}] [expr {$xc - 11.28}] [expr {$y5 - 15.58}]
+        tc::via2 [tc::X [expr {$xc - 11.5}]] [expr {$y5 - 16.35}]
+        tc::stub out$side [tc::X [expr {$xc - 11.5}]] [expr {$y5 - 16.35}] none
+    }
+    set tc::flip 0
+
+    # TOP PINS
+    set xin [tc::fit [expr {$xm - 14.5}] [list [list inp 0 $ytop]]]
+    set xout [tc::fit [expr {$xm - 110.0}] [list [list outp 0 $ytop]]]
+    set xcmc [tc::fit [expr {$xm - 0.5}] [list [list cmc 0 $ytop]] 0]
+    foreach {net x} [list inp $xin inn [expr {$tc::width - $xin}] \
+            outp $xout outn [expr {$tc::width - $xout}] cmc $xcmc] {
+        tc::stub $net $x $ytop none
+        tc::pin $net metal2 $x [expr {$ytop - 0.2}]
+    }
+
+    # ROW 4: split tails, p and n alternating
+    set stubs {}
+    for {set k 1} {$k <= 3} {incr k} {
+        set dx [expr {(2 * ($k - 1) - 2.5) * 28.0}]
+        set drain [expr {$k == 1 ? "sp" : "mtp_[expr {$k - 1}]"}]
+        set source [expr {$k == 3 ? "vdd" : "mtp_$k"}]
+        foreach stub [tc::mos_stubs $wt $lt 1 $y4 [list $drain $source] "" 0] {
+            lassign $stub net sx y
+            lappend stubs [list $net [expr {$dx + $sx}] $y]
+        }
+    }
+    set shift [expr {[tc::fit [expr {$xm - 0.9}] $stubs 1 36] - $xm}]
+    for {set k 1} {$k <= 3} {incr k} {
+        set x [expr {$xm + $shift + (2 * ($k - 1) - 2.5) * 28.0}]
+        foreach side {p n} {
+            set tc::flip [expr {$side eq "n"}]
+            set drain [expr {$k == 1 ? "s$side" : "mt${side}_[expr {$k - 1}]"}]
+            set source [expr {$k == 3 ? "vdd" : "mt${side}_$k"}]
+            tc::mos pfet_01v8 $wt $lt 1 $x $y4 [list $drain $source] "" 0
+        }
+    }
+    set tc::flip 0
+    set ybar [expr {$y4 - $wt / 2.0}]
+    tc::rect metal1 [expr {$xm - 2.5 * 28.0 - 10.5}] [expr {$ybar - 0.39}] [expr {$xm + 2.5 * 28.0 + 10.5}] [expr {$ybar - 0.235}]
+    set xg [tc::fit [expr {$xm - 2.5 * 28.0 - 5.0}] [list [list pbias 0 [expr {$ybar - 0.3125}]]] 0]
+    tc::via1 $xg [expr {$ybar - 0.3125}]
+    tc::stub pbias $xg [expr {$ybar - 0.3125}] none
+
+    # ROW 3: output source stacks, p and n alternating
+    set stubs {}
+    for {set k 1} {$k <= 8} {incr k} {
+        set dx [expr {(2 * ($k - 1) - 7.5) * 23.0}]
+        set drain [expr {$k == 1 ? "csp" : "mop_[expr {$k - 1}]"}]
+        set source [expr {$k == 8 ? "vdd" : "mop_$k"}]
+        foreach stub [tc::mos_stubs $wo $lo 1 $y3 [list $drain $source] "" 0] {
+            lassign $stub net sx y
+            lappend stubs [list $net [expr {$dx + $sx}] $y]
+        }
+    }
+    set shift [expr {[tc::fit [expr {$xm - 0.9}] $stubs 1 36] - $xm}]
+    for {set k 1} {$k <= 8} {incr k} {
+        set x [expr {$xm + $shift + (2 * ($k - 1) - 7.5) * 23.0}]
+        foreach side {p n} {
+            set tc::flip [expr {$side eq "n"}]
+            set drain [expr {$k == 1 ? "cs$side" : "mo${side}_[expr {$k - 1}]"}]
+            set source [expr {$k == 8 ? "vdd" : "mo${side}_$k"}]
+            tc::mos pfet_01v8 $wo $lo 1 $x $y3 [list $drain $source] "" 0
+        }
+    }
+    set tc::flip 0
+    set ybar [expr {$y3 - $wo / 2.0}]
+    tc::rect metal1 [expr {$xm - 7.5 * 23.0 - 11.0}] [expr {$ybar - 0.39}] [expr {$xm + 7.5 * 23.0 + 11.0}] [expr {$ybar - 0.235}]
+    set xg [tc::fit [expr {$xm - 5.0}] [list [list cmc 0 [expr {$ybar - 0.3125}]]] 0]
+    tc::via1 $xg [expr {$ybar - 0.3125}]
+    tc::stub cmc $xg [expr {$ybar - 0.3125}] none
+
+    # ROW 2: cascode bias stack, lvt cascodes, code inverters
+    set strips [list vcas]
+    for {set k 1} {$k < 8} {incr k} {lappend strips ""}
+    lappend strips vdd
+    set lg [tc::size $devices MGP1 l]
+    set stubs [tc::mos_stubs [tc::size $devices MGP1 w] $lg 8 $y2 $strips pbias [expr {($lg + 0.29) * 1.5}]]
+    set x [tc::fit $xm $stubs 0]
+    tc::mos pfet_01v8 [tc::size $devices MGP1 w] $lg 8 $x $y2 $strips pbias [expr {($lg + 0.29) * 1.5}]
+    set cursor 8.0
+    set cursor [tc::mos_pair $devices {MKP MKN} $cursor $y2 {csp outp} pbias 1.3 pfet_01v8_lvt]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set cursor [tc::mos_single $devices MIVP$bit $cursor $y2 [list vdd codeb$bit] code$bit 1.0 pfet_01v8]
+    }
+    set cursor [tc::mos_single $devices MEC $cursor $y2 {vdd cmc} en 1.0 pfet_01v8]
+    tc::tap n 6.0 [expr {$yu + 7.6}] [expr {$tc::width - 6.0}] [expr {$yu + 8.2}]
+    set x [tc::fit 6.5 [list [list vdd 0 [expr {$yu + 7.9}]]] 0]
+    tc::via1 $x [expr {$yu + 7.9}]
+    tc::stub vdd $x [expr {$yu + 7.9}] none
+    tc::rect nwell 5.5 $ywell [expr {$tc::width - 5.5}] $ytop_well
+    tc::tap n 6.0 [expr {$ytop_well - 1.0}] [expr {$tc::width - 6.0}] [expr {$ytop_well - 0.4}]
+
+    # ROW 1: small nfets on substrate
+    set cursor 8.0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set cursor [tc::mos_pair $devices [list MXP$bit MXN$bit] $cursor $y1 [list vdd legp$bit] codeb$bit 1.0]
+        set cursor [tc::mos_pair $devices [list MSP$bit MSN$bit] $cursor $y1 [list legp$bit sump] code$bit 1.0]
+    }
+    set cursor [tc::mos_pair $devices {MCP MCN} $cursor $y1 {sump outp} vcas 1.3]
+    set cursor [expr {$xm - 18.0}]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set cursor [tc::mos_single $devices MIVN$bit $cursor $y1 [list vss codeb$bit] code$bit 1.0]
+    }
+    set cursor [tc::mos_single $devices MGA $cursor $y1 {vcasb vcas} vcas 1.4]
+    set cursor [tc::mos_single $devices MGB [expr {$cursor + 2.7}] $y1 {ns vcasb ns vcasb ns} vcasb 3.3 nfet_01v8 4]
+    set cursor [tc::mos_single $devices MEN $cursor $y1 {vss ns} en 1.0]
+    tc::tap p 6.0 $yu [expr {$tc::width - 6.0}] [expr {$yu + 0.6}]
+    set x [tc::fit 6.3 [list [list vss 0 [expr {$yu + 0.3}]]] 0]
+    tc::via1 $x [expr {$yu + 0.3}]
+    tc::stub vss $x [expr {$yu + 0.3}] none
+
+    tc::route
+    foreach net $tc::rails {
+        set yt [dict get $tc::tracks $net]
+        tc::pin $net metal3 0.2 $yt
+        tc::pin $net metal3 [expr {$tc::width - 0.2}] $yt
+    }
+    set clashes [tc::check_segments]
+    foreach clash $clashes {puts "transconductor: metal2 clash $clash"}
+
+    box values 0 0 [tc::g $tc::width]um ${ytop}um
+    property FIXED_BBOX [box values]
+    puts "transconductor: [tc::g $tc::width] x $ytop um, $rows rows, [llength $clashes] clashes"
+    save transconductor
+    return $clashes
+}
+
+# CAPACITOR ARRAYS
+
+# spacings in um
+set capacitor_gap_x 1.4        ;# plate to plate in a row, for capm.11
+set capacitor_gap_y 3.4        ;# row gap holding one channel
+set capacitor_band3_inset 1.2  ;# channel met3 to a plate, for capm.11
+set capacitor_band4_inset 0.4  ;# channel met4 to a plate
+set capacitor_trunk_a 1.2      ;# met3, narrower than b to even out the substrate load
+set capacitor_trunk_b 2.0      ;# met4
+set capacitor_space 0.6
+set capacitor_west_space 3.0   ;# dummy column to the a trunk, to limit a to vss coupling
+
+# The top plate is contacted through a centred column of this share of its
+# width. Magic counts met4 over the bottom plate as met3 to met4 overlap,
+# although the capm plate shields it, which adds about 12 fF a unit at full cover.
+set capacitor_cover 20
+
+# Coordinates are snapped to the 5 nm grid, so they can be written as um.
+proc capacitor_um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc capacitor_paint {layer x0 y0 x1 y1} {
+    box values [capacitor_um $x0]um [capacitor_um $y0]um [capacitor_um $x1]um [capacitor_um $y1]um
+    paint $layer
+}
+
+proc capacitor_pin {name layer index x0 y0 x1 y1} {
+    capacitor_paint $layer $x0 $y0 $x1 $y1
+    label $name center $layer
+    select clear
+    select area labels
+    port make $index
+    select clear
+}
+
+# READ THE NETLIST
+# Returns side (um) and the unit counts of the half with its top plate on a
+# (forward) and on b (reverse). Shorted units are dummies and are left out.
+proc capacitor_counts {netlist} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set result [dict create side 0 length 0 forward 0 reverse 0]
+    foreach line [split $text "\n"] {
+        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> top bottom rest]} {
+            continue
+        }
+        set count 1
+        foreach token $rest {
+            if {[regexp -nocase {^(w|l|m)=([0-9.eE+-]+)$} $token -> key value]} {
+                switch -- [string tolower $key] {
+                    w {dict set result side $value}
+                    l {dict set result length $value}
+                    m {set count [expr {int($value)}]}
+                }
+            }
+        }
+        if {$top eq "a" && $bottom eq "b"} {
+            dict incr result forward $count
+        } elseif {$top eq "b" && $bottom eq "a"} {
+            dict incr result reverse $count
+        } elseif {$top ne $bottom} {
+            error "$netlist: capacitor between $top and $bottom"
+        }
+    }
+    if {[dict get $result forward] + [dict get $result reverse] == 0} {
+        error "$netlist: no cap_mim_m3_1 between a and b"
+    }
+    return $result
+}
+
+# CHOOSE THE GRID
+# Active rows are odd, so a and b channels alternate in equal numbers and the
+# centre of the pin edge falls on a row. Spare slots go to the east ends of the
+# first and last active rows and become dummies.
+proc capacitor_grid {units width height west} {
+    global capacitor_gap_x capacitor_gap_y
+    set best {}
+    for {set rows 3} {$rows <= 99} {incr rows 2} {
+        set columns [expr {($units + $rows - 1) / $rows}]
+        set spare [expr {$rows * $columns - $units}]
+        if {$spare > 2 * ($columns - 1)} {
+            continue
+        }
+        set x [expr {$west + ($columns + 1) * ($width + $capacitor_gap_x) + $width}]
+        set y [expr {($rows + 2) * ($height + $capacitor_gap_y) - $capacitor_gap_y}]
+        set size [expr {max($x, $y)}]
+        if {$best eq "" || $size < [lindex $best 0]} {
+            set best [list $size $rows $columns]
+        }
+    }
+    return [lrange $best 1 2]
+}
+
+# DRAW ONE ARRAY
+proc draw_capacitor_array {cell netlist} {
+    global capacitor_gap_x capacitor_gap_y capacitor_band3_inset capacitor_band4_inset
+    global capacitor_trunk_a capacitor_trunk_b capacitor_space capacitor_west_space capacitor_cover
+
+    set counts [capacitor_counts $netlist]
+    set side [dict get $counts side]
+    set length [dict get $counts length]
+    set forward [dict get $counts forward]
+    set reverse [dict get $counts reverse]
+    set units [expr {$forward + $reverse}]
+
+    # fresh cell
+    load $cell
+    set saved_snap [snap list]
+    snap internal
+    select top cell
+    select area
+    delete
+    select clear
+
+    # unit cell
+    set unit ${cell}_unit
+    if {[lsearch [cellname list allcells] $unit] >= 0} {
+        cellname delete $unit
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_probe w $side l $length ccov $capacitor_cover
+    select cell unit_probe
+    set generated [instance list celldef unit_probe]
+    set bounds [box values]
+    delete
+    cellname rename $generated $unit
+    set scale [cif scale out]
+    set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
+    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
+
+    # Plate layers relative to the unit's lower left, as the kit generator draws
+    # them: capm inset by 0.2 um, the met4 top plate over its contact column and
+    # the bottom plate's via3 strip on the east side.
+    set contact [expr {max(0.32, ($side - 0.4) * $capacitor_cover / 100.0)}]
+    set top_x0 [expr {0.2 + $side / 2.0 - $contact / 2.0 - 0.005}]
+    set top_x1 [expr {0.2 + $side / 2.0 + $contact / 2.0 + 0.005}]
+    set strip_x0 [expr {$width - 0.5}]
+
+    # grid
+    set pitch_x [expr {$width + $capacitor_gap_x}]
+    set pitch_y [expr {$height + $capacitor_gap_y}]
+    set trunk_a [expr {$width + $capacitor_west_space}]
+    set trunk_b [expr {$trunk_a + $capacitor_trunk_a + $capacitor_space}]
+    set first [expr {$trunk_b + $capacitor_trunk_b + $capacitor_space}]
+    lassign [capacitor_grid $units $width $height [expr {$first - $pitch_x}]] active_rows active_columns
+    set rows [expr {$active_rows + 2}]
+    set columns [expr {$active_columns + 2}]
+    for {set column 0} {$column < $columns} {incr column} {
+        if {$column == 0} {
+            set x($column) 0.0
+        } else {
+            set x($column) [expr {$first + ($column - 1) * $pitch_x}]
+        }
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        set y($row) [expr {$row * $pitch_y}]
+    }
+    set east [expr {$x([expr {$columns - 1}]) + $width}]
+    set north [expr {$y([expr {$rows - 1}]) + $height}]
+
+    # SLOTS
+    # kind: dummy, forward (top plate on a) or reverse (top plate on b)
+    set spare [expr {$active_rows * $active_columns - $units}]
+    set spare_first [expr {$spare / 2}]
+    set spare_last [expr {$spare - $spare_first}]
+    set candidates(forward) {}
+    set candidates(reverse) {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set kind dummy
+            if {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1} {
+                set kind [expr {($row + $column) % 2 == 0 ? "forward" : "reverse"}]
+                if {$row == 1 && $column > $active_columns - $spare_first} {
+                    set kind dummy
+                }
+                if {$row == $active_rows && $column > $active_columns - $spare_last} {
+                    set kind dummy
+                }
+            }
+            set slot($row,$column) $kind
+            if {$kind ne "dummy"} {
+                lappend candidates($kind) [list $row $column]
+            }
+        }
+    }
+
+    # A checkerboard cannot always split the slots exactly, so the surplus of one
+    # half is turned over from the end of the scan.
+    foreach {kind other target} [list forward reverse $forward reverse forward $reverse] {
+        set surplus [expr {[llength $candidates($kind)] - $target}]
+        for {set index 0} {$index < $surplus} {incr index} {
+            set position [lindex $candidates($kind) end]
+            set candidates($kind) [lrange $candidates($kind) 0 end-1]
+            lappend candidates($other) $position
+            set slot([join $position ,]) $other
+        }
+    }
+
+    # units
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set centre_x [expr {round(($x($column) + $width / 2.0) / $scale)}]
+            set centre_y [expr {round(($y($row) + $height / 2.0) / $scale)}]
+            box values $centre_x $centre_y $centre_x $centre_y
+            getcell $unit child 0 0 parent $centre_x $centre_y
+        }
+    }
+
+    # CHANNELS
+    # Channel k runs in the gap above row k, on net a for even k and b for odd k.
+    # met3 gathers bottom plates and met4 top plates. a reaches its met3 trunk
+    # under the b met4 trunk, and b stops at its own trunk.
+    set channel_east [expr {$x($active_columns) + $width}]
+    for {set channel 0} {$channel <= $active_rows} {incr channel} {
+        set gap [expr {$y($channel) + $height}]
+        set band3_y0 [expr {$gap + $capacitor_band3_inset}]
+        set band3_y1 [expr {$gap + $capacitor_gap_y - $capacitor_band3_inset}]
+        set band4_y0 [expr {$gap + $capacitor_band4_inset}]
+        set band4_y1 [expr {$gap + $capacitor_gap_y - $capacitor_band4_inset}]
+        if {$channel % 2 == 0} {
+            capacitor_paint metal3 $trunk_a $band3_y0 $channel_east $band3_y1
+            capacitor_paint metal4 $first $band4_y0 $channel_east $band4_y1
+            set via_x [expr {$first + 0.3}]
+        } else {
+            capacitor_paint metal3 $trunk_b $band3_y0 $channel_east $band3_y1
+            capacitor_paint metal4 $trunk_b $band4_y0 $channel_east $band4_y1
+            set via_x [expr {$trunk_b + 0.7}]
+        }
+        set vias [list $via_x]
+        for {set column 1} {$column < $active_columns} {incr column} {
+            lappend vias [expr {$x($column) + $width + $capacitor_gap_x / 2.0 - 0.3}]
+        }
+        set middle [expr {($band3_y0 + $band3_y1) / 2.0}]
+        foreach via $vias {
+            capacitor_paint via3 $via [expr {$middle - 0.3}] [expr {$via + 0.6}] [expr {$middle + 0.3}]
+        }
+    }
+
+    # trunks
+    set last_a [expr {$active_rows - 1}]
+    capacitor_paint metal3 $trunk_a [expr {$y(0) + $height + $capacitor_band3_inset}] \
+        [expr {$trunk_a + $capacitor_trunk_a}] [expr {$y($last_a) + $height + $capacitor_gap_y - $capacitor_band3_inset}]
+    capacitor_paint metal4 $trunk_b [expr {$y(1) + $height + $capacitor_band4_inset}] \
+        [expr {$trunk_b + $capacitor_trunk_b}] [expr {$y($active_rows) + $height + $capacitor_gap_y - $capacitor_band4_inset}]
+
+    # PLATE TAPS
+    # The top plate goes up when its net is the channel above, and the bottom
+    # plate takes the other way.
+    set tap_x0 [expr {$top_x0 + 0.2}]
+    set tap_x1 [expr {$top_x1 - 0.2}]
+    for {set row 1} {$row <= $active_rows} {incr row} {
+        for {set column 1} {$column <= $active_columns} {incr column} {
+            set kind $slot($row,$column)
+            if {$kind eq "dummy"} {
+                continue
+            }
+            set above [expr {$row % 2 == 0 ? "a" : "b"}]
+            set top [expr {$kind eq "forward" ? "a" : "b"}]
+            set x0 [expr {$x($column) + $tap_x0}]
+            set x1 [expr {$x($column) + $tap_x1}]
+            set low $y($row)
+            set high [expr {$y($row) + $height}]
+            if {$top eq $above} {
+                capacitor_paint metal4 $x0 [expr {$high - 0.5}] $x1 [expr {$high + $capacitor_band4_inset + 0.5}]
+                capacitor_paint metal3 $x0 [expr {$low - $capacitor_band3_inset - 0.1}] $x1 [expr {$low + 0.1}]
+            } else {
+                capacitor_paint metal4 $x0 [expr {$low - $capacitor_band4_inset - 0.5}] $x1 [expr {$low + 0.5}]
+                capacitor_paint metal3 $x0 [expr {$high - 0.1}] $x1 [expr {$high + $capacitor_band3_inset + 0.1}]
+            }
+        }
+    }
+
+    # DUMMY RING ON VSS
+    # Each dummy's top plate is strapped to its own bottom plate strip, and the
+    # bottom plates join on met3 through the gaps.
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {$slot($row,$column) ne "dummy"} {
+                continue
+            }
+            capacitor_paint metal4 [expr {$x($column) + $top_x0}] [expr {$y($row) + 2.0}] \
+                [expr {$x($column) + $strip_x0 + 0.06}] [expr {$y($row) + $height - 2.0}]
+            set next [expr {$column + 1}]
+            if {$next < $columns && $slot($row,$next) eq "dummy"} {
+                capacitor_paint metal3 [expr {$x($column) + $width - 0.1}] $y($row) [expr {$x($next) + 0.1}] [expr {$y($row) + $height}]
+            }
+            if {($column == 0 || $column == $columns - 1) && $row < $rows - 1} {
+                capacitor_paint metal3 $x($column) [expr {$y($row) + $height - 0.1}] [expr {$x($column) + $width}] [expr {$y([expr {$row + 1}]) + 0.1}]
+            }
+        }
+    }
+
+    # PINS
+    # a and b leave on met4 through the gaps either side of the centre row of the
+    # west column, vss on that row's plate.
+    set centre [expr {($rows - 1) / 2}]
+    set upper [expr {$y($centre) + $height}]
+    set lower [expr {$y($centre) - $capacitor_gap_y}]
+    set inset 0.5
+    capacitor_paint metal4 0 [expr {$upper + $inset}] [expr {$trunk_a + $capacitor_trunk_a}] [expr {$upper + $capacitor_gap_y - $inset}]
+    capacitor_paint via3 [expr {$trunk_a + 0.3}] [expr {$upper + $inset + 0.3}] \
+        [expr {$trunk_a + $capacitor_trunk_a - 0.3}] [expr {$upper + $capacitor_gap_y - $inset - 0.3}]
+    capacitor_paint metal4 0 [expr {$lower + $inset}] [expr {$trunk_b + $capacitor_trunk_b}] [expr {$lower + $capacitor_gap_y - $inset}]
+    capacitor_pin a metal4 1 0 [expr {$upper + $inset}] 1.0 [expr {$upper + $capacitor_gap_y - $inset}]
+    capacitor_pin b metal4 2 0 [expr {$lower + $inset}] 1.0 [expr {$lower + $capacitor_gap_y - $inset}]
+    capacitor_pin vss metal3 3 0 [expr {$y($centre) + 2.0}] 1.0 [expr {$y($centre) + $height - 2.0}]
+
+    select top cell
+    puts "$cell: $active_columns x $active_rows active, $spare spare, [capacitor_um $east] x [capacitor_um $north] um,\
+        pins a [capacitor_um [expr {$upper + $capacitor_gap_y / 2.0}]] b [capacitor_um [expr {$lower + $capacitor_gap_y / 2.0}]]\
+        vss [capacitor_um [expr {$y($centre) + $height / 2.0}]] um on x = 0"
+    load $unit
+    save
+    load $cell
+    save
+    snap $saved_snap
+}
+
+# CORE
+
+namespace eval core {
+    variable pitch 1.2     ;# channel tracks
+    variable margin 3.0    ;# cell edge to the first track, and the pairs to cmc
+}
+
+proc core::bbox {cell} {
+    load $cell
+    select top cell
+    set scale [cif scale out]
+    set values {}
+    foreach value [box values] {lappend values [expr {$value * $scale}]}
+    return $values
+}
+
+# label centre in um, a point label at its corner
+proc core::pin {cell name} {
+    load $cell
+    select top cell
+    findlabel $name
+    set scale [cif scale out]
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2 * $scale}] [expr {($y1 + $y2) / 2 * $scale}]]
+}
+
+proc core::place {cell name x y {orient ""}} {
+    box values 0 0 0 0
+    getcell $cell {*}$orient child 0 0 parent [tc::g $x]um [tc::g $y]um
+    identify $name
+}
+
+proc core::via4 {x y} {
+    tc::arect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    tc::arect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    tc::arect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# array pin to its track, met4 across and met5 up
+proc core::riser {xpin ypin x ytrack ytop} {
+    tc::arect metal4 $xpin [expr {$ypin - 0.6}] $x [expr {$ypin + 0.6}]
+    via4 $x $ypin
+    tc::arect metal5 [expr {$x - 0.8}] [expr {$ypin - 0.8}] [expr {$x + 0.8}] [expr {$ytop + 0.8}]
+    via4 $x $ytrack
+    tc::via3 $x $ytrack
+}
+
+proc core::track {y x1 x2} {
+    tc::arect metal3 $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
+}
+
+proc core::port_label {net layer x1 y1 x2 y2} {
+    tc::arect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+}
+
+proc draw_core {} {
+    variable core::pitch
+    variable core::margin
+    foreach name {inp inn outp outn cmc vss vdd en pbias code0 code1 code2 code3 code4} {
+        set gm($name) [lindex [core::pin transconductor $name] 0]
+        set rail($name) [lindex [core::pin transconductor $name] 1]
+    }
+    foreach cell {c1 c2} {
+        foreach name {a b vss} {set cap($cell,$name) [lindex [core::pin integrator_$cell $name] 1]}
+        set rise($cell) [expr {$cap($cell,a) - $cap($cell,b)}]
+    }
+    lassign [core::bbox transconductor] - - width height
+    lassign [core::bbox integrator_c1] - - c1_width
+
+    # FLOORPLAN
+    # C1 is mirrored at the west end and C2 sits at the east end, both with their
+    # pins towards the row and their vss pins level with the vss rail. The riser
+    # of a lies further out than that of b by the a to b pin distance, so both
+    # wires have the same length.
+    set xb1 [expr {$c1_width + 4.0}]
+    set xa1 [expr {$xb1 + $rise(c1)}]
+    set x0 [expr {$xa1 + 6.0}]
+    set y0 [expr {$cap(c1,vss) - $rail(vss)}]
+    set x4 [expr {$x0 + 4 * $width}]
+    set xa2 [expr {$x4 + 6.0}]
+    set xb2 [expr {$xa2 + $rise(c2)}]
+    set xc2 [expr {$xb2 + 4.0}]
+    set yc2 [expr {$y0 + $rail(vss) - $cap(c2,vss)}]
+
+    cellname create lpf_core
+    load lpf_core
+    drc off
+    snap internal
+    core::place integrator_c1 xc1 $c1_width 0 h
+    for {set k 1} {$k <= 4} {incr k} {
+        core::place transconductor xgm$k [expr {$x0 + ($k - 1) * $width}] $y0
+    }
+    core::place integrator_c2 xc2 $xc2 $yc2
+
+    # CHANNEL
+    # Tracks from the row up: outp n1p n1n outn, then cmc. The node 1 pair lies
+    # inside the output pair, so each p track runs beside a p track and each n
+    # beside an n. The two tracks of a pair span the same length, and both stubs
+    # of a pair reach its upper track, so crossings and lengths match.
+    set ytop [expr {$y0 + $height}]
+    set index 0
+    foreach net {outp n1p n1n outn} {
+        set y($net) [expr {$ytop + $margin + $index * $pitch}]
+        incr index
+    }
+    set y(cmc) [expr {$y(outn) + $margin}]
+    set ychannel [expr {$y(cmc) + $margin}]
+    foreach net {outp outn} {set upper($net) $y(outn)}
+    foreach net {n1p n1n} {set upper($net) $y(n1n)}
+    set upper(cmc) $y(cmc)
+
+    # pin and net, by transconductor
+    set pins {
+        1 {inp inp inn inn outp n1p outn n1n cmc cmc}
+        2 {inp outn inn outp outp n1p outn n1n cmc cmc}
+        3 {inp n1p inn n1n outp outp outn outn cmc cmc}
+        4 {inp outn inn outp outp outp outn outn cmc cmc}
+    }
+    foreach {k list} $pins {
+        foreach {pin net} $list {
+            set x [expr {$x0 + ($k - 1) * $width + $gm($pin)}]
+            if {$k == 1 && $pin in {inp inn}} {
+                tc::arect metal2 [expr {$x - 0.14}] [expr {$ytop - 0.3}] [expr {$x + 0.14}] $ychannel
+                core::port_label $pin metal2 [expr {$x - 0.14}] [expr {$ychannel - 0.5}] [expr {$x + 0.14}] $ychannel
+                continue
+            }
+            tc::arect metal2 [expr {$x - 0.14}] [expr {$ytop - 0.3}] [expr {$x + 0.14}] [expr {$upper($net) + 0.185}]
+            tc::via2 $x $y($net)
+        }
+    }
+
+    foreach net {outp outn} {
+        core::track $y($net) [expr {$x0 + $width + $gm(outp) - 1.0}] [expr {$xb2 + 0.3}]
+    }
+    foreach net {n1p n1n} {
+        core::track $y($net) [expr {$xb1 - 0.3}] [expr {$x0 + 2 * $width + $gm(outn) + 1.0}]
+    }
+    core::track $y(cmc) [expr {$x0 + $gm(inp) - 1.0}] [expr {$x0 + $width + $gm(cmc) + 0.3}]
+    core::track $y(cmc) [expr {$x0 + 2 * $width + $gm(cmc) - 0.3}] [expr {$x0 + 3 * $width + $gm(cmc) + 0.3}]
+
+    # ARRAY WIRING
+    set xpin [expr {$c1_width - 0.5}]
+    core::riser $xpin $cap(c1,a) $xa1 $y(n1p) $y(n1n)
+    core::riser $xpin $cap(c1,b) $xb1 $y(n1n) $y(n1n)
+    set xpin [expr {$xc2 + 0.5}]
+    core::riser $xpin [expr {$yc2 + $cap(c2,a)}] $xa2 $y(outp) $y(outn)
+    core::riser $xpin [expr {$yc2 + $cap(c2,b)}] $xb2 $y(outn) $y(outn)
+
+    set yvss [expr {$y0 + $rail(vss)}]
+    tc::arect metal3 [expr {$c1_width - 0.5}] [expr {$yvss - 0.165}] [expr {$x0 + 0.5}] [expr {$yvss + 0.165}]
+    tc::arect metal3 [expr {$x4 - 0.5}] [expr {$yvss - 0.165}] [expr {$xc2 + 0.5}] [expr {$yvss + 0.165}]
+
+    # en tied to vdd round the end of the pbias rail
+    set xu [expr {$x0 - 3.0}]
+    foreach net {vdd en} {
+        tc::arect metal3 $xu [expr {$y0 + $rail($net) - 0.165}] [expr {$x0 + 0.5}] [expr {$y0 + $rail($net) + 0.165}]
+    }
+    tc::arect metal3 $xu [expr {$y0 + $rail(vdd) - 0.165}] [expr {$xu + 0.5}] [expr {$y0 + $rail(en) + 0.165}]
+
+    # PORTS
+    foreach net {vss vdd pbias code0 code1 code2 code3 code4} {
+        set yr [expr {$y0 + $rail($net)}]
+        core::port_label $net metal3 $x0 [expr {$yr - 0.165}] [expr {$x0 + 1.0}] [expr {$yr + 0.165}]
+    }
+    foreach net {n1p n1n} {
+        core::port_label $net metal3 [expr {$xa1 + 1.0}] [expr {$y($net) - 0.22}] [expr {$xa1 + 2.0}] [expr {$y($net) + 0.22}]
+    }
+    foreach net {outp outn} {
+        core::port_label $net metal3 [expr {$xa2 - 2.0}] [expr {$y($net) - 0.22}] [expr {$xa2 - 1.0}] [expr {$y($net) + 0.22}]
+    }
+    foreach {net k} {cmc1 1 cmc2 3} {
+        set x [expr {$x0 + ($k - 1) * $width + $gm(cmc)}]
+        core::port_label $net metal3 [expr {$x + 1.0}] [expr {$y(cmc) - 0.22}] [expr {$x + 2.0}] [expr {$y(cmc) + 0.22}]
+    }
+
+    lassign [core::bbox lpf_core] x1 y1 x2 y2
+    puts "lpf_core: [tc::g [expr {$x2 - $x1}]] x [tc::g [expr {$y2 - $y1}]] um"
+    load lpf_core
+    save lpf_core
+}
+
+# BUILD
+
+set root [pwd]
+file mkdir build/layout
+cd build/layout
+draw_transconductor $root/build/xschem/transconductor.spice
+foreach cell {integrator_c1 integrator_c2} {
+    draw_capacitor_array $cell $root/build/xschem/$cell.spice
+}
+draw_core
+
+# Magic 8.3 loses the RPM implant of res_high_po on every GDS write after the
+# first, so every cell is saved and read back before each write.
+writeall force
+foreach cell {lpf_core transconductor integrator_c1 integrator_c2} {
+    foreach name [cellname list allcells] {flush $name}
+    load $cell
+    gds write $cell
+}
+quit -noprompt
