@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the calibrate bench's run folders (schematic runs).
+"""Datasheet plots from the calibrate bench's run folders (lpf_core extracted).
 
 Writes doc/response.png and doc/calibration.png. Usage:
     doc/plots.py build/signoff/larkgm.sim.calibrate/spec/calibrate doc
@@ -30,7 +30,7 @@ def response(runs, output):
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
-    axes.set_title("Response at the trimmed code, schematic")
+    axes.set_title("Response at the trimmed code, lpf_core extracted")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -44,7 +44,7 @@ def calibration(runs, output):
     axes[0].plot(time_ms, data["decision"], linewidth=0.8)
     axes[0].axhline(0, color="grey", linewidth=0.6)
     axes[0].set_ylabel("C_rep voltage (V)")
-    axes[0].set_title("Calibration at tt, schematic")
+    axes[0].set_title("Calibration at tt, lpf_core extracted")
     axes[1].plot(time_ms, data["rep_cm"], linewidth=0.8)
     axes[1].set_ylabel("replica common mode (V)")
     axes[1].set_xlabel("time (ms)")

@@ -8,7 +8,7 @@ xp a off b vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps
 .ends
 
 .subckt calibrator vrefp vrefn code0 code1 code2 code3 code4 rep_en rep_enn chop chopn
-+ precharge prechargen strobe vcm pbias cmp cmcr_drive cmcr vdd vss crep_units=158
++ precharge prechargen strobe vcm pbias cmp cmcr_drive cmcr vdd vss crep_units=167
 
 * REFERENCE TAPS
 xladder vrefp vrefn tapp tapn rep_en vdd vss ref_ladder
@@ -33,12 +33,12 @@ xchop_out3 rop capb chop chopn vdd vss switch_tg
 xchop_out4 ron capa chop chopn vdd vss switch_tg
 
 * INTEGRATING CAPACITOR
-* 40.5 pF, set from calibrate runs at the corners and crossings so that the trim rounds
-* to the nearest code. The chop reverses the replica's Miller capacitors, so they add
-* nothing here, and the transconductor's mirror pole (about 8 us) costs the replica
-* charge at the chop and raises the filter's Q. Together with the core's node capacitance
-* that puts the trim 2.5 percent above what sqrt(C1 C2) w0 T Vs / Vref with half a code
-* step (41.5 pF) gives.
+* 41.75 pF, set from calibrate runs on the extracted core at the corners and
+* crossings so that the trim rounds to the nearest code. The chop reverses the
+* replica's Miller capacitors, so they add nothing here. The transconductor's mirror
+* pole (about 8 us) costs the replica charge at the chop and raises the filter's Q,
+* which alone calls for 40.5 pF on the schematic, and the extracted C1, C2 and their
+* wiring read about 2.7 percent above the schematic's values.
 xcrep capa capb integrator_cap units={crep_units}
 
 * PRECHARGE TO -VREF
