@@ -9,9 +9,14 @@ transconductor integrates a reference onto a scaled MIM capacitor for 36
 clock cycles, a StrongARM comparator reads the result, and a 5-bit
 successive-approximation search sets the code of every transconductor.
 
-Every figure below comes from the schematic (no layout is drawn yet), in the
-CI run ``signoff run signoff/larkgm.toml`` of the commit that carries this
-file, unless a line names another run.
+The core (the four transconductors, C1 and C2) is drawn in Magic and every
+filter figure below is simulated on its extraction (capacitance only, with
+parallel fingers merged into one device). The calibrator's replica
+transconductor is the same drawn cell, extracted. The CMFBs, the bias cell,
+the rest of the calibrator and the logic's drivers are schematics with
+estimated wire loads. Each table names the run that made its figures. The
+runs were made on the design of the commit that carries this file, and CI
+runs the same benches at the three corners through ``signoff run``.
 
 Ports
 -----
@@ -55,7 +60,10 @@ Performance
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
-low).
+low). The cutoff rows come from
+``signoff sim benches/crossings.toml calibrate --corner tt,ss_cold,ff_hot,ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 4``
+and the others from
+``signoff sim signoff/larkgm.toml alpha noise idd cmfb startup offset --corner tt,ss_cold,ff_hot -j 4``.
 
 .. list-table::
    :header-rows: 1
@@ -65,66 +73,138 @@ low).
      - tt
      - ss_cold
      - ff_hot
+     - Netlist
    * - Cutoff after calibration (Hz)
      - 141 to 159 at tt, 132 to 168 at every corner
-     - 152.8
-     - 150.1
-     - 151.5
-   * - Trimmed code
+     - 151.4
+     - 150.0
+     - 151.4
+     - core extracted
+   * - Trimmed code (distance to the nearer end)
      -
-     - 14
-     - 23
-     - 5
+     - 15 (15)
+     - 24 (7)
+     - 6 (6)
+     - core extracted
    * - Calibration time from en to done (ms)
      - 10 or less
      - 7.31
      - 7.31
      - 7.31
+     - core extracted
    * - Transconductor alpha at 300 mV, worst of codes 0, 13, 31 (%)
      - 1.5 or less
      - 0.45
      - 0.34
-     - 0.63
+     - 0.64
+     - transconductor extracted
    * - Output noise, 0.5 Hz to 1 kHz (uV rms)
      - 90 or less (stretch 50)
-     - 78.3
-     - 78.8
-     - 77.7
+     - 77.5
+     - 78.1
+     - 76.7
+     - core extracted
    * - Output offset sigma, 30 samples, code 13 (mV)
      - 8 or less at tt
-     - 4.04
-     - 4.47 (1)
-     - 3.59 (1)
+     - 3.59
+     - 4.01
+     - 3.14
+     - core extracted
    * - Supply current, replica off, bias excluded (uA)
      - 2.4 or less at tt (stretch at every corner)
-     - 2.04
+     - 2.03
      - 2.01
      - 2.06
+     - core extracted
    * - CMFB phase margin, worst of three loops (degrees)
      - 45 or more
-     - 74.9
-     - 77.8
-     - 71.8
+     - 74.8
+     - 77.7
+     - 71.7
+     - core extracted
    * - Output common mode within 20 mV after supply ramp (ms)
      - 2 or less
-     - 0.84
-     - 1.12
-     - 0.67
-
-(1) From ``signoff sim signoff/larkgm.toml offset --corner ss_cold,ff_hot``
-outside CI, schematic. CI runs the offset row at tt only.
+     - 0.89
+     - 1.19
+     - 0.71
+     - core extracted
 
 The noise row is an estimate from .noise on the filter held at the code
-nearest 150 Hz. ngspice has no periodic noise analysis, and the clocked
-calibration loop is idle once done rises. The model rows (model cutoff,
-THD) and the logic rows are not built yet and stand in signoff/pending.
+nearest 150 Hz (codes 15, 24 and 6). ngspice has no periodic noise
+analysis, and the clocked calibration loop is idle once done rises. In the
+flat extraction the noise listing names devices (m.xfilter.xcore.x121 leads
+at every corner, a mirror leg), so the grouping by transconductor that the
+schematic gave is lost. The model rows (model cutoff, THD) and the logic
+rows are not built yet and stand in signoff/pending.
 
 .. image:: response.png
 
 .. image:: calibration.png
 
-Both plots are written by ``doc/plots.py`` (``make plots``) from the
-calibrate runs of the CI run named above.
+Both plots are written by ``doc/plots.py`` (``make plots`` reads the
+folder of ``make corners``; these were drawn from the calibrate runs named
+above).
+
+Crossings
+---------
+
+Each block's shortest bench and the whole calibration were run once at four
+crossings of the supply, temperature and passive ranges, with the core
+extracted: ``signoff sim benches/crossings.toml alpha cmfb idd startup noise --corner ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 4``
+and the calibrate run above (``make crossings`` runs both). Every block
+works at every crossing and every binding limit holds there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code (margin)
+     - Cutoff (Hz)
+     - Noise (uV)
+     - Alpha (%)
+     - Phase margin (deg)
+     - Settling (ms)
+     - Supply (uA)
+   * - ss, 1.98 V, 70 C, passives high
+     - 27 (4)
+     - 151.2
+     - 80.2
+     - 0.34
+     - 77.5
+     - 0.95
+     - 2.05
+   * - ff, 1.62 V, 0 C, passives low
+     - 4 (4)
+     - 149.4
+     - 74.9
+     - 0.66
+     - 71.0
+     - 0.81
+     - 2.03
+   * - ss, 1.62 V, 0 C, passives low
+     - 2 (2)
+     - 148.8
+     - 72.2
+     - 0.76
+     - 73.8
+     - 1.05
+     - 2.01
+   * - ff, 1.62 V, 70 C, passives high
+     - 31 (0)
+     - 152.6
+     - 83.2
+     - 0.30
+     - 76.1
+     - 0.94
+     - 2.04
+
+The mean cutoff of the three corners and four crossings is 150.67 Hz
+(+0.45 percent). The crossings take codes 2 to 31, so the trim range is
+nearly spent (R12). At ff, 1.62 V, 70 C with passives high the search ends
+at code 31 with the cutoff at 152.6 Hz, above 150 Hz, so the target still
+lies inside the range there. Noise is highest at that crossing, 83.2 uV
+against the 90 uV limit (R13). The noise stretch row (50 uV) is missed at
+every crossing and every corner.
 
 Calibration
 -----------
@@ -158,8 +238,9 @@ applied one cycle before precharge, while the replica's outputs are free.
      - 7.32 ms, then done rises, the replica is powered down and the code holds
 
 A high decision means that Gm is too large and clears the trial bit. C_rep
-is made half a code step large, so the search rounds to the nearest code.
-The calibrate bench also reports the figures of the design review:
+is set so that the search rounds to the nearest code (R5, R11). The
+calibrate bench also reports the figures of the design review (same run as
+the cutoff rows):
 
 .. list-table::
    :header-rows: 1
@@ -173,29 +254,55 @@ The calibrate bench also reports the figures of the design review:
      - 0.595
      - 0.597
    * - Lowest replica common mode while integrating (V)
-     - 0.582
-     - 0.560
-     - 0.591
+     - 0.578
+     - 0.558
+     - 0.590
    * - Smallest decision margin at a strobe (mV)
-     - 1.36
-     - 1.46
-     - 0.56
+     - 3.33
+     - 0.39
+     - 3.54
+   * - Passband gain at the trimmed code (dB)
+     - -0.008
+     - -0.010
+     - -0.007
+
+The trim landed about one step high on the first circuit. The replica's
+threshold sat 3.4 percent above the 150 Hz point on average over the
+corners and crossings (schematic, fixed-code replica runs). The terms
+at tt, each as its effect on the threshold:
+
+- C_rep of 165 units against the hand value: +2.44 percent.
+- The chop reverses the replica's own Miller capacitors, so they carry no
+  charge into the window: -1.75 percent.
+- The transconductor's mirror pole (about 8 us) loses replica charge at the
+  chop: +1.39 percent.
+- The same pole raises the filter's Q to 0.718: +1.55 percent.
+- Node capacitance, comparator and switches, and Gm at 0.2 V: -0.1 percent
+  together.
+
+On the schematic, 162 units centred the trim (mean error -0.02 percent).
+The extracted C1, C2 and their wiring then moved every trimmed cutoff down
+by about 2.7 percent at the same code (146.0 Hz at ss_cold), and C_rep went
+to 167 units (41.75 pF), which gives the figures above.
+
+{mismatch}
 
 The StrongARM's offset is 0.70 mV sigma at tt, 0.65 mV at ss_cold and
 0.81 mV at ff_hot (30 fixed-seed samples, found by bisection on C_rep, from
-``make comparator`` outside CI, schematic). The calibrated cutoff over
-mismatch has not been run yet.
+``make comparator`` outside CI, schematic, with the earlier C_rep of 165
+units).
 
 Transconductor
 --------------
 
 A pfet_01v8_lvt pair (W 40 um, L 2.5 um) with a split tail of two 150 nA
-sources and 4.69 Mohm of res_high_po between them feeds NMOS diodes of 100
-units. Each side's mirror has a fixed leg of 31 units and binary legs of 1
-to 16 units (unit W 3 um, L 16.5 um), steered into an nfet cascode or dumped
-to vdd. The output sources are long pfets with lvt cascodes, and 1.5 pF
-Miller capacitors from each output to the source gate set the dominant pole
-of the common-mode loop.
+sources and 4.65 Mohm of res_high_po (200 segments of 24.8 um) between them
+feeds NMOS diodes of 100 units. Each side's mirror has a fixed leg of 31
+units and binary legs of 1 to 16 units (unit W 3 um, L 16.5 um), steered
+into an nfet cascode or dumped to vdd. The output sources are long pfets
+with lvt cascodes, and 1.5 pF Miller capacitors from each output to the
+source gate set the dominant pole of the common-mode loop. Figures from the
+alpha bench of the run named under Performance, transconductor extracted:
 
 .. list-table::
    :header-rows: 1
@@ -206,25 +313,22 @@ of the common-mode loop.
      - ff_hot
    * - Gm at code 0, 13, 31 (nS)
      - 52.2, 73.5, 103.4
-     - 48.8, 68.5, 96.3
-     - 56.4, 79.7, 112.1
+     - 48.7, 68.4, 96.1
+     - 56.5, 79.8, 112.3
    * - Gm / gout, worst code (dB)
      - 66.8
-     - 64.8
-     - 67.7
+     - 64.9
+     - 67.8
 
 Capacitors
 ----------
 
-The noise runs set the capacitor size. They were made with
-``signoff sim signoff/larkgm.toml noise --corner tt`` on the schematic of
-earlier, uncommitted states of the cells. With C1 = 56 pF, C2 = 28 pF and
-22 um2 mirror units the noise was 104 uV. With 84 and 42 pF it was 93 uV.
-The mirror legs led both times, and their flicker noise, which does not
-fall with C, was about equal to their shot noise. We chose C1 = 112 pF, C2 = 56 pF and
-C_rep = 42 pF (effective values) with 50 um2 mirror units. The drawn values are smaller by
-the Miller capacitors (1.5 pF from each output, quiet in differential
-mode) and the ADC load, by calculation:
+The noise runs set the capacitor size (first circuit, schematic): 104 uV
+with C1 = 56 pF and 22 um2 mirror units, 93 uV with 84 and 42 pF, and
+78 uV with 112 and 56 pF and 50 um2 units, because the legs' flicker
+noise does not fall with C. The drawn values are smaller than the effective
+ones by the Miller capacitors (1.5 pF from each output, quiet in
+differential mode) and the ADC load.
 
 .. list-table::
    :header-rows: 1
@@ -232,27 +336,107 @@ mode) and the ADC load, by calculation:
    * - Capacitor
      - Units of 0.25 pF
      - Drawn (pF)
-     - Effective differential (pF)
-   * - C1
+     - Extracted a to b, tt (pF)
+   * - C1 (integrator_c1, halves of 221)
      - 442
      - 110.5
-     - 112
-   * - C2
+     - 113.0
+   * - C2 (integrator_c2, halves of 107)
      - 214
      - 53.5
-     - 56
-   * - C_rep
-     - 165
-     - 41.25
-     - 42
+     - 54.7
+   * - C_rep (schematic, in the calibrator)
+     - 167
+     - 41.75
+     -
 
-The drawn capacitors add up to 205 pF, about 0.1 mm2 of MIM at 2 fF/um2.
+The extracted values are from an AC run on the cells' own extractions.
+Nearly all of the excess (2.5 pF on C1, 1.2 pF on C2) is Magic's count of
+the met4 over each unit as met3 to met4 overlap, although the capacitor's
+top plate lies between them. The bottom plate to ground is 916 and 908 fF on C1's a and
+b, and 466 and 460 fF on C2's.
+
+Layout
+------
+
+``make layout`` runs layout/lpf_core.tcl in Magic, which draws the
+transconductor, both capacitor arrays and lpf_core with the kit's device
+generators, placed and wired by coordinates. Every device size and count is
+read from the leaf netlists, so a sizing change moves schematic and layout
+together.
+
+- Transconductor: the input pair as a common-centroid quad (ABBA, each half
+  in its own n-well on its own source), the split tails and output source
+  stacks interdigitated, each side's diode and legs in one array of 18 rows
+  of unit fingers with dummy columns at the ends, the sides mirrored, and
+  the resistor as two serpentines beside the quad with a dummy segment at
+  each end. Shared nets run on full-width met3 rails, so four cells abut.
+- C1 and C2: unit arrays with the two antiparallel halves in a
+  checkerboard and a ring of dummy units with both plates on vss.
+- lpf_core: C1, the four transconductors in a row (gm1 to gm4) and C2.
+  The node wires run in a channel above the row, each p track beside its n
+  partner over the same length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - lpf_core
+     - 2255.8 x 337.7
+     - 761758
+     - 28126
+   * - transconductor
+     - 402.8 x 195.7
+     - 78812
+     - 5289
+   * - integrator_c1
+     - 347.6 x 337.7
+     - 117368
+     - 4713
+   * - integrator_c2
+     - 247.5 x 248.7
+     - 61563
+     - 2402
+
+Areas and wiring capacitance are signoff's figures from
+``signoff run signoff/lpf_core.toml -j 3``, which also gave zero DRC
+errors (kit KLayout deck and Magic's full rules) and an LVS match for all
+four cells (1172 devices and 16 ports on lpf_core), and caught the planted
+layout fault (gm2's inputs not crossed). The channel couples n1p to outp
+by 40.2 fF and n1n to outn by 40.0 fF. To vss, n1p and n1n carry 999.6 and
+986.5 fF, and outp and outn 579.5 and 571.6 fF, most of the difference
+being the arrays' own.
+
+.. image:: layout.png
+
+The picture is written by layout/render.py (``make layout-png``).
+
+signoff's spec rows of signoff/lpf_core.toml (noise on the extracted core,
+alpha on the extracted transconductor) stand in signoff/pending with a
+'tool:' reason. signoff judges a bench that holds any undrawn cell on the
+schematic alone, and the CMFBs and bias stay schematic. The same runs,
+whose netlists hold the extraction (the benches print lpf_core_extracted
+and transconductor_extracted), meet both rows at every corner: noise 76.7
+to 78.1 uV and alpha 0.34 to 0.64 percent.
+
+Simulation time
+---------------
+
+The benches simulate signoff's extraction with the parallel fingers merged
+(layout/merge_fingers.py, ``make extracted``): 3549 extracted devices of
+lpf_core become 335 MOS, 816 resistor segments and the MIM units. One
+calibrate run at ss_cold on the extracted core took 11.0 minutes on one
+core (``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``),
+against 7.1 minutes at tt on the schematic, within the 15 minutes planned
+and the bench's 20-minute limit. {ci_time}
 
 Not yet done
 ------------
 
-- No layout. The cutoff row at every corner is meant for the extracted
-  core and is met on the schematic only.
 - The Verilog-A model, its cutoff comparison and the THD stretch row.
 - The search logic's self-checking bench, reset test and flow run.
-- A calibrate run over mismatch seeds.
+- The CMFBs, bias cell and calibrator are not drawn, so signoff/lpf_core.toml
+  judges its spec rows on the schematic (see Layout).

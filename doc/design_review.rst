@@ -103,15 +103,19 @@ table keeps each finding, what was done about it and the run that covers it.
        average. C_rep at 165 units was already 1.3 percent above the hand
        value, the chop reverses the replica's own Miller capacitors, and
        the transconductor's mirror pole (about 8 us) both raises the
-       filter's Q and costs the replica charge at the chop. C_rep is now
-       162 units (40.5 pF).
+       filter's Q and costs the replica charge at the chop. 162 units
+       centred the schematic, and the extracted C1 and C2 read 2.7 percent
+       higher, so C_rep is now 167 units (41.75 pF). The three corners and
+       four crossings average 150.67 Hz on the extracted core.
      - calibrate at the three corners (CI) and the four crossings
        (make crossings), on the extracted core.
    * - R12
      - The trim range was nearly spent at two crossings (codes 2 and 30).
      - medium
      - calibrate prints code_margin, the distance to the nearer end of the
-       range.
+       range. On the extracted core the crossings take codes 2 to 31. At
+       code 31 the cutoff is 152.6 Hz, above 150 Hz, so the target is still
+       inside the range and the nominal code was not moved.
      - calibrate at every corner (CI) and make crossings.
    * - R13
      - Noise at the high-code crossing was 84.1 uV, 6.6 percent under the

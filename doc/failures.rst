@@ -84,6 +84,22 @@ Unit capacitor of 249.5 fF
    The kit shrinks each MIM edge by 0.025 um. The unit side is 11.03 um,
    which gives 249.99 fF at tt.
 
+Trimmed cutoff one step high
+   Every calibrated cutoff of the first circuit landed 1 to 3.7 percent
+   high. Fixed-code runs of the replica alone, checked against the decision
+   margins of the co-simulation, put its threshold 3.4 percent above the
+   150 Hz point on average. C_rep of 165 units was 1.3 percent above its
+   hand value, the chop reverses the replica's own Miller capacitors, so
+   the 0.74 pF counted for them carries nothing, and the transconductor's
+   mirror pole (about 8 us) both loses replica charge at the chop and
+   raises the filter's Q. C_rep went to 162 units on the schematic.
+
+C_rep first moved the wrong way on the extracted core
+   The extracted core trimmed to 146.0 Hz at ss_cold with 162 units. C_rep
+   was cut to 158 units, which lowered the threshold Gm and gave 140.4 to
+   144.0 Hz at the corners and crossings, because a larger C1 and C2 need
+   a larger Gm and so a larger C_rep. 167 units gives a mean of 150.67 Hz.
+
 Search logic
 ------------
 

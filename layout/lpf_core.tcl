@@ -500,6 +500,39 @@ proc tc::mos_single {devices name start yc strips gate gate_offset {device nfet_
 
 # DRAW THE TRANSCONDUCTOR
 
+# one row of series pfet stacks, p and n devices alternating and mirrored,
+# with the shared gate bar below them
+proc tc::stack_row {xm count pitch w l y first inner gate overhang gate_offset} {
+    variable flip
+    set half [expr {$count - 0.5}]
+    set stubs {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set dx [expr {(2 * ($k - 1) - $half) * $pitch}]
+        set drain [expr {$k == 1 ? "${first}p" : "${inner}p_[expr {$k - 1}]"}]
+        set source [expr {$k == $count ? "vdd" : "${inner}p_$k"}]
+        foreach stub [mos_stubs $w $l 1 $y [list $drain $source] "" 0] {
+            lassign $stub net sx sy
+            lappend stubs [list $net [expr {$dx + $sx}] $sy]
+        }
+    }
+    set shift [expr {[fit [expr {$xm - 0.9}] $stubs 1 36] - $xm}]
+    for {set k 1} {$k <= $count} {incr k} {
+        set x [expr {$xm + $shift + (2 * ($k - 1) - $half) * $pitch}]
+        foreach side {p n} {
+            set flip [expr {$side eq "n"}]
+            set drain [expr {$k == 1 ? "$first$side" : "$inner${side}_[expr {$k - 1}]"}]
+            set source [expr {$k == $count ? "vdd" : "$inner${side}_$k"}]
+            mos pfet_01v8 $w $l 1 $x $y [list $drain $source] "" 0
+        }
+    }
+    set flip 0
+    set ybar [expr {$y - $w / 2.0}]
+    rect metal1 [expr {$xm - $half * $pitch - $overhang}] [expr {$ybar - 0.39}] [expr {$xm + $half * $pitch + $overhang}] [expr {$ybar - 0.235}]
+    set xg [fit [expr {$xm + $gate_offset}] [list [list $gate 0 [expr {$ybar - 0.3125}]]] 0]
+    via1 $xg [expr {$ybar - 0.3125}]
+    stub $gate $xg [expr {$ybar - 0.3125}] none
+}
+
 proc draw_transconductor {netlist} {
     set devices [tc::read_netlist $netlist]
     set tc::requests {}
@@ -659,60 +692,10 @@ proc draw_transconductor {netlist} {
     }
 
     # ROW 4: split tails, p and n alternating
-    set stubs {}
-    for {set k 1} {$k <= 3} {incr k} {
-        set dx [expr {(2 * ($k - 1) - 2.5) * 28.0}]
-        set drain [expr {$k == 1 ? "sp" : "mtp_[expr {$k - 1}]"}]
-        set source [expr {$k == 3 ? "vdd" : "mtp_$k"}]
-        foreach stub [tc::mos_stubs $wt $lt 1 $y4 [list $drain $source] "" 0] {
-            lassign $stub net sx y
-            lappend stubs [list $net [expr {$dx + $sx}] $y]
-        }
-    }
-    set shift [expr {[tc::fit [expr {$xm - 0.9}] $stubs 1 36] - $xm}]
-    for {set k 1} {$k <= 3} {incr k} {
-        set x [expr {$xm + $shift + (2 * ($k - 1) - 2.5) * 28.0}]
-        foreach side {p n} {
-            set tc::flip [expr {$side eq "n"}]
-            set drain [expr {$k == 1 ? "s$side" : "mt${side}_[expr {$k - 1}]"}]
-            set source [expr {$k == 3 ? "vdd" : "mt${side}_$k"}]
-            tc::mos pfet_01v8 $wt $lt 1 $x $y4 [list $drain $source] "" 0
-        }
-    }
-    set tc::flip 0
-    set ybar [expr {$y4 - $wt / 2.0}]
-    tc::rect metal1 [expr {$xm - 2.5 * 28.0 - 10.5}] [expr {$ybar - 0.39}] [expr {$xm + 2.5 * 28.0 + 10.5}] [expr {$ybar - 0.235}]
-    set xg [tc::fit [expr {$xm - 2.5 * 28.0 - 5.0}] [list [list pbias 0 [expr {$ybar - 0.3125}]]] 0]
-    tc::via1 $xg [expr {$ybar - 0.3125}]
-    tc::stub pbias $xg [expr {$ybar - 0.3125}] none
+    tc::stack_row $xm 3 28.0 $wt $lt $y4 s mt pbias 10.5 [expr {-2.5 * 28.0 - 5.0}]
 
     # ROW 3: output source stacks, p and n alternating
-    set stubs {}
-    for {set k 1} {$k <= 8} {incr k} {
-        set dx [expr {(2 * ($k - 1) - 7.5) * 23.0}]
-        set drain [expr {$k == 1 ? "csp" : "mop_[expr {$k - 1}]"}]
-        set source [expr {$k == 8 ? "vdd" : "mop_$k"}]
-        foreach stub [tc::mos_stubs $wo $lo 1 $y3 [list $drain $source] "" 0] {
-            lassign $stub net sx y
-            lappend stubs [list $net [expr {$dx + $sx}] $y]
-        }
-    }
-    set shift [expr {[tc::fit [expr {$xm - 0.9}] $stubs 1 36] - $xm}]
-    for {set k 1} {$k <= 8} {incr k} {
-        set x [expr {$xm + $shift + (2 * ($k - 1) - 7.5) * 23.0}]
-        foreach side {p n} {
-            set tc::flip [expr {$side eq "n"}]
-            set drain [expr {$k == 1 ? "cs$side" : "mo${side}_[expr {$k - 1}]"}]
-            set source [expr {$k == 8 ? "vdd" : "mo${side}_$k"}]
-            tc::mos pfet_01v8 $wo $lo 1 $x $y3 [list $drain $source] "" 0
-        }
-    }
-    set tc::flip 0
-    set ybar [expr {$y3 - $wo / 2.0}]
-    tc::rect metal1 [expr {$xm - 7.5 * 23.0 - 11.0}] [expr {$ybar - 0.39}] [expr {$xm + 7.5 * 23.0 + 11.0}] [expr {$ybar - 0.235}]
-    set xg [tc::fit [expr {$xm - 5.0}] [list [list cmc 0 [expr {$ybar - 0.3125}]]] 0]
-    tc::via1 $xg [expr {$ybar - 0.3125}]
-    tc::stub cmc $xg [expr {$ybar - 0.3125}] none
+    tc::stack_row $xm 8 23.0 $wo $lo $y3 cs mo cmc 11.0 -5.0
 
     # ROW 2: cascode bias stack, lvt cascodes, code inverters
     set strips [list vcas]

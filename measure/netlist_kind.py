@@ -5,11 +5,9 @@ definition after a comment line that names its source. The figure
 CELL_extracted is 1 where that source is an extraction, 0 for a schematic.
 """
 import argparse
-import os
 import sys
-from pathlib import Path
 
-from measure.table import MeasureError
+from measure.table import MeasureError, run_file
 
 
 def cell_kind(text, cell):
@@ -37,12 +35,7 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", help="default: cells.spice in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     try:
-        if args.netlist:
-            path = Path(args.netlist)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "cells.spice"
-        else:
-            raise MeasureError("no netlist given and SIGNOFF_DIR is not set")
+        path = run_file(args.netlist, "cells.spice")
         kind = cell_kind(path.read_text(errors="replace"), args.cell)
     except (OSError, MeasureError) as error:
         print(f"netlist_kind: {error}", file=sys.stderr)

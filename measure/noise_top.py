@@ -6,12 +6,10 @@ noise2 plot when the analysis is given a points-per-summary count.
 
 import argparse
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
-from measure.table import MeasureError
+from measure.table import MeasureError, run_file
 
 # ngspice joins the device name with "_" or ".", depending on the device
 LINE = re.compile(r"^\s*onoise_total(?:[_.](\S+))?\s*=\s*(\S+)\s*$")
@@ -90,14 +88,7 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=5)
     args = parser.parse_args(argv)
     try:
-        if args.log:
-            path = Path(args.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise MeasureError("no log named and no SIGNOFF_DIR")
-        if not path.is_file():
-            raise MeasureError(f"{path}: no such log")
+        path = run_file(args.log, "run.log")
         lines = report(path.read_text(errors="replace"), args.count)
     except MeasureError as error:
         print(f"noise_top: {error}", file=sys.stderr)

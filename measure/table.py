@@ -1,6 +1,7 @@
 """Read the tables that ngspice's wrdata writes with wr_vecnames and wr_singlescale set."""
 
 import math
+import os
 from pathlib import Path
 
 
@@ -48,3 +49,16 @@ def check_increasing(values, what):
     for before, after in zip(values, values[1:]):
         if not after > before:
             raise MeasureError(f"{what} does not increase ({before} then {after})")
+
+
+def run_file(given, default):
+    """The file named on the command line, else DEFAULT in the run folder $SIGNOFF_DIR."""
+    if given:
+        path = Path(given)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / default
+    else:
+        raise MeasureError(f"no file named and no SIGNOFF_DIR for {default}")
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return path

@@ -211,7 +211,7 @@ def test_noise_top_command_reads_signoff_dir(tmp_path, monkeypatch, capsys):
 def test_noise_top_command_without_log_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise_top.main([]) == 1
-    assert "no such log" in capsys.readouterr().err
+    assert "no such file" in capsys.readouterr().err
 
 
 # RESULTS
