@@ -285,7 +285,11 @@ The extracted C1, C2 and their wiring then moved every trimmed cutoff down
 by about 2.7 percent at the same code (146.0 Hz at ss_cold), and C_rep went
 to 167 units (41.75 pF), which gives the figures above.
 
-{mismatch}
+Over 30 fixed-seed mismatch samples at tt (``make mismatch JOBS=8``, core
+extracted) every sample trims to code 15. The cutoff is 151.39 Hz on
+average with a sigma of 0.42 Hz (0.28 percent), and the worst sample is
+152.12 Hz. The chop and the 0.7 mV comparator keep the spread well inside
+the step of about 2.3 percent (R4).
 
 The StrongARM's offset is 0.70 mV sigma at tt, 0.65 mV at ss_cold and
 0.81 mV at ff_hot (30 fixed-seed samples, found by bisection on C_rep, from
@@ -431,7 +435,7 @@ lpf_core become 335 MOS, 816 resistor segments and the MIM units. One
 calibrate run at ss_cold on the extracted core took 11.0 minutes on one
 core (``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``),
 against 7.1 minutes at tt on the schematic, within the 15 minutes planned
-and the bench's 20-minute limit. {ci_time}
+and the bench's 20-minute limit.
 
 Not yet done
 ------------

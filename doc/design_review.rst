@@ -49,8 +49,9 @@ table keeps each finding, what was done about it and the run that covers it.
        trim by 3.4 percent at one sigma.
      - high
      - Replica chopped at mid-window, StrongARM sized for 1 mV sigma.
-     - Not run yet. A calibrate run over the offset bench's 30 seeds comes
-       with the mismatch work; the chop itself runs in every calibrate run.
+     - make mismatch, calibrate at tt over 30 fixed-seed samples on the
+       extracted core: every sample at code 15, 151.39 Hz mean, 0.42 Hz
+       sigma, 152.12 Hz worst.
    * - R5
      - Clearing the trial bit on a high decision truncates, so every error
        points down (-4.8 to -5.8 percent at tt with loading).

@@ -5,17 +5,22 @@ the ECG channel of a wearable patch chip on SKY130. It sits between the ECG
 amplifier (0.6 V common mode) and the channel ADC, runs from 1.62 to 1.98 V
 over 0 to 70 C, and trims its own 150 Hz cutoff at start-up with a replica
 transconductor, a StrongARM comparator and a 5-bit successive-approximation
-search. Every analog block is transistors on the SKY130 PDK, and the search
-logic runs in co-simulation between standard cells at transistor level.
+search. Every analog block is transistors on the SKY130 PDK, the core
+(four transconductors, C1 and C2) is drawn in Magic and simulated from its
+extraction, and the search logic runs in co-simulation between standard
+cells at transistor level.
 
 ## Block diagram
 
 ```
-               +------------------------ lpf_core -------------------------+
-  inp, inn --->| gm1 --> C1 (node 1) --> gm3 --> C2 (output node) --+      |---> outp, outn
-               |  ^        cmfb1                   cmfb2    gm4 <---+      |     (to the ADC)
-               |  +------------------ gm2 <-------------------------+      |
-               +-------------------------------^---------------------------+
+               +---------------------- filter ----------------------------+
+               |  +------------------- lpf_core (drawn) --------------+   |
+  inp, inn --->|  | gm1 --> C1 (node 1) --> gm3 --> C2 (output) --+   |   |---> outp, outn
+               |  |  ^                                  gm4 <----+   |   |     (to the ADC)
+               |  |  +-------------- gm2 <--------------------------+  |   |
+               |  +---------^ cmc1 ----------------^ cmc2 ------------+   |
+               |          cmfb1 (node 1)         cmfb2 (output node)      |
+               +-------------------------------^--------------------------+
                                                | code[4:0]
   vrefp, vrefn --> ref_ladder --> chop --> replica gm --> chop --> C_rep --> strongarm
                                                                                 |
@@ -30,38 +35,57 @@ Each transconductor is a pfet_01v8_lvt pair with a res_high_po resistor
 between its split tail sources and NMOS mirror loads whose binary-weighted
 legs divide the output current, so the 5-bit code steps Gm from 0.71 to 1.40
 times its value at code 13. Each output pair has its own
-differential-difference CMFB.
+differential-difference CMFB, one level above the drawn core.
 
 ## Results
 
-All figures come from the schematic (no layout exists yet) and from the run
-`signoff run signoff/larkgm.toml` of this commit's CI (`.ci/run`), at the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and
-ff_hot (ff, 1.98 V, 70 C, res and cap low).
+Every figure below is simulated with lpf_core and the replica's
+transconductor extracted from the layout (Magic, capacitance only, parallel
+fingers merged), while the CMFBs, bias, calibrator and logic stay
+schematic. The calibrate figures come from
+`signoff sim benches/crossings.toml calibrate --corner tt,ss_cold,ff_hot,... -j 4`
+and the others from `signoff sim signoff/larkgm.toml alpha noise idd cmfb startup offset --corner tt,ss_cold,ff_hot -j 4`,
+both run on this commit's design. CI (`.ci/run`) runs the same benches at
+the same corners through `signoff run`. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C,
+res and cap low).
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Cutoff after calibration (Hz) | 141 to 159 at tt, 132 to 168 at every corner | 152.8 | 150.1 | 151.5 | schematic |
-| Calibration time (ms) | 10 or less | 7.31 | 7.31 | 7.31 | schematic |
-| Transconductor alpha at 300 mV (%) | 1.5 or less | 0.45 | 0.34 | 0.63 | schematic |
-| Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | 78.3 | 78.8 | 77.7 | schematic, .noise |
-| Output offset sigma, 30 samples (mV) | 8 or less at tt | 4.04 | 4.47 | 3.59 | schematic; ss_cold and ff_hot from `signoff sim signoff/larkgm.toml offset` outside CI |
-| Supply current, replica off (uA) | 2.4 or less at tt | 2.04 | 2.01 | 2.06 | schematic |
-| CMFB phase margin, worst of three loops (deg) | 45 or more | 74.9 | 77.8 | 71.8 | schematic |
-| Output common-mode settling after power-up (ms) | 2 or less | 0.84 | 1.12 | 0.67 | schematic |
-| Cutoff with the core extracted | 132 to 168 Hz | not run | not run | not run | no layout yet |
+| Cutoff after calibration (Hz) | 141 to 159 at tt, 132 to 168 at every corner | 151.4 | 150.0 | 151.4 | core extracted |
+| Trimmed code | | 15 | 24 | 6 | core extracted |
+| Calibration time (ms) | 10 or less | 7.31 | 7.31 | 7.31 | core extracted |
+| Transconductor alpha at 300 mV (%) | 1.5 or less | 0.45 | 0.34 | 0.64 | transconductor extracted |
+| Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | 77.5 | 78.1 | 76.7 | core extracted, .noise |
+| Output offset sigma, 30 samples (mV) | 8 or less at tt | 3.59 | 4.01 | 3.14 | core extracted |
+| Supply current, replica off (uA) | 2.4 or less at tt | 2.03 | 2.01 | 2.06 | core extracted |
+| CMFB phase margin, worst of three loops (deg) | 45 or more | 74.8 | 77.7 | 71.7 | core extracted |
+| Output common-mode settling after power-up (ms) | 2 or less | 0.89 | 1.19 | 0.71 | core extracted |
+| lpf_core DRC errors (KLayout deck, Magic full rules) | 0 | 0 | | | layout |
+| lpf_core LVS | match | match (1172 devices, 16 ports) | | | layout |
 | Model cutoff error, THD, search bench, reset test, flow | see specification | not built | | | pending |
 
+Over the four crossings of the supply, temperature and passive ranges the
+trimmed cutoff is 148.8 to 152.6 Hz, and the mean error of the three corners
+and four crossings is +0.45 percent (the crossing runs named in the
+datasheet, which `make crossings` repeats, core extracted). Over 30
+mismatch samples at tt it is 151.39 Hz on average with a sigma of 0.42 Hz,
+all at code 15 (`make mismatch JOBS=8`, core extracted).
+
 The datasheet (doc/datasheet.rst) has the rest. Rows that are not met or not
-built yet are listed in signoff/pending, which CI prints.
+built yet are listed in signoff/pending, which CI prints. The noise and
+alpha rows of signoff/lpf_core.toml stand there with a 'tool:' reason:
+signoff judges a bench with any undrawn cell (here the CMFBs and bias) on
+the schematic alone, although each of those runs simulates the drawn cell's
+extraction.
 
 ## Getting started
 
 On a machine with the tools below, two commands do all the set-up:
 
 ```
-make calibrate    # main job: builds the netlists and the co-simulation library, then calibrates larkgm at tt
-make test         # measurement-script and search-logic tests
+make calibrate    # main job: builds the netlists, the co-simulation library, the layout and its extraction, then calibrates larkgm at tt
+make test         # measurement-script, netlist-merge and search-logic tests
 ```
 
 `.ci/run` installs what it needs, builds everything from source, runs
@@ -69,23 +93,26 @@ make test         # measurement-script and search-logic tests
 signoff/pending.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off
-tool, which runs the benches at the corners and judges every row of the
-specification), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
-Verilog, xschem and Python 3.11, with the sky130A PDK under `$PDK_ROOT`.
-Only a SIGNOFF PASS verdict is signed off. While rows stand in
-signoff/pending the verdict is SIGNOFF OPEN.
+tool, which runs the benches at the corners, checks DRC and LVS of the
+drawn cells and judges every row of the specification), ngspice 45 with
+XSPICE and d_cosim, Verilator, Icarus Verilog, xschem, Magic, Netgen,
+KLayout and Python 3.11, with the sky130A PDK under `$PDK_ROOT`. The layout
+picture needs KLayout's Python module (`$PYTHON_EXE`). Only a SIGNOFF PASS
+verdict is signed off. While rows stand in signoff/pending the verdict is
+SIGNOFF OPEN.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: transconductor, cmfb, bias, integrator_cap, strongarm, ref_ladder (schematics generated by the gen_*.py scripts beside them) |
-| spice/ | lpf_core, calibrator, cal_logic and the larkgm top, written by hand above the leaves |
+| xschem/ | leaf cells: transconductor, cmfb, bias, integrator_cap, integrator_c1, integrator_c2, strongarm, ref_ladder (schematics generated by the gen_*.py scripts beside them) |
+| spice/ | lpf_core, filter, calibrator, cal_logic and the larkgm top, written by hand above the leaves |
+| layout/ | lpf_core.tcl (the Magic script that draws the core), the finger-merging script for the extraction, the layout renderer |
 | rtl/ | cal_search and its d_cosim wrapper |
-| benches/ | ngspice decks and the calibrate command bench |
+| benches/ | ngspice decks, the calibrate command bench and the crossing configuration |
 | measure/ | measurement scripts used by the benches |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | datasheet, design review, failure notes |
+| doc/ | datasheet, design review, failure notes, plots |
 
 The Makefile is the map of every target (`make help`).
