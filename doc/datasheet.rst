@@ -268,8 +268,10 @@ the cutoff rows):
 
 The trim landed about one step high on the first circuit. The replica's
 threshold sat 3.4 percent above the 150 Hz point on average over the
-corners and crossings (schematic, fixed-code replica runs). The terms
-at tt, each as its effect on the threshold:
+corners and crossings (schematic, runs of the replica alone at fixed
+codes, checked against the co-simulated decision margins; scratch decks not
+kept in the project). The terms at tt, each as its effect on the
+threshold:
 
 - C_rep of 165 units against the hand value: +2.44 percent.
 - The chop reverses the replica's own Miller capacitors, so they carry no
@@ -280,7 +282,8 @@ at tt, each as its effect on the threshold:
 - Node capacitance, comparator and switches, and Gm at 0.2 V: -0.1 percent
   together.
 
-On the schematic, 162 units centred the trim (mean error -0.02 percent).
+On the schematic, 162 units centred the trim (mean error -0.02 percent,
+``make crossings`` and ``make corners`` on the schematic of that state).
 The extracted C1, C2 and their wiring then moved every trimmed cutoff down
 by about 2.7 percent at the same code (146.0 Hz at ss_cold), and C_rep went
 to 167 units (41.75 pF), which gives the figures above.
@@ -354,7 +357,8 @@ differential mode) and the ADC load.
      - 41.75
      -
 
-The extracted values are from an AC run on the cells' own extractions.
+The extracted values are from an ngspice AC run at tt on the cells' own
+extractions (a scratch deck of the layout work, not kept in the project).
 Nearly all of the excess (2.5 pF on C1, 1.2 pF on C2) is Magic's count of
 the met4 over each unit as met3 to met4 overlap, although the capacitor's
 top plate lies between them. The bottom plate to ground is 916 and 908 fF on C1's a and
@@ -409,10 +413,11 @@ Areas and wiring capacitance are signoff's figures from
 ``signoff run signoff/lpf_core.toml -j 3``, which also gave zero DRC
 errors (kit KLayout deck and Magic's full rules) and an LVS match for all
 four cells (1172 devices and 16 ports on lpf_core), and caught the planted
-layout fault (gm2's inputs not crossed). The channel couples n1p to outp
-by 40.2 fF and n1n to outn by 40.0 fF. To vss, n1p and n1n carry 999.6 and
-986.5 fF, and outp and outn 579.5 and 571.6 fF, most of the difference
-being the arrays' own.
+layout fault (gm2's inputs not crossed). Summed from the coupling
+capacitors of build/extracted/lpf_core.spice (``make extracted``), the
+channel couples n1p to outp by 40.2 fF and n1n to outn by 40.0 fF. To vss,
+n1p and n1n carry 999.6 and 986.5 fF, and outp and outn 579.5 and
+571.6 fF, most of the difference being the arrays' own.
 
 .. image:: layout.png
 
