@@ -8,7 +8,7 @@ LEAVES := transconductor cmfb integrator_cap integrator_c1 integrator_c2 stronga
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all help netlists venv test calibrate signoff corners comparator plots clean
-all: netlists cosim layout extracted
+all: netlists cosim model layout extracted
 
 help:
 	@echo "make all         leaf netlists, the co-simulation library, the core layout and its merged extraction"
@@ -32,7 +32,7 @@ PYTHON := $(VENV)/bin/python
 venv: $(VENV)/.done
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest numpy
 	touch $@
 
 test: venv

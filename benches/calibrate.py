@@ -8,13 +8,13 @@ a co-simulated transient.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.cutoff import cutoff_hz  # noqa: E402
+from measure.ngspice import run_deck  # noqa: E402
 from measure.results import code_from_levels, read_results  # noqa: E402
 from measure.table import MeasureError, read_table  # noqa: E402
 
@@ -142,19 +142,6 @@ def core_netlist(netlist):
     if "\nxgm1 " in body:
         return "schematic"
     raise MeasureError(f"lpf_core in {netlist} is neither the schematic nor the extraction")
-
-
-def run_deck(text, name, workdir):
-    deck = workdir / f"{name}.sp"
-    log = workdir / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "\nError" in text or "error:" in text.lower():
-        tail = "\n".join(text.splitlines()[-30:])
-        raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
-    return text
 
 
 def main():
