@@ -42,6 +42,7 @@ def main():
     print(f"gm_ns_code13 = {block['gm'][13] * 1e9:.5g}")
     print(f"gm_gout_db_min = {min(20 * math.log10(g / o) for g, o in zip(block['gm'], block['gout'])):.4g}")
     print(f"alpha_pct = {100 * block['alpha']:.4g}")
+    print(f"tau_us = {block['tau'] * 1e6:.4g}")
     print(f"noise_white_nv = {math.sqrt(block['noise_white']) * 1e9:.4g}")
     print(f"noise_flicker_1hz_nv = {math.sqrt(block['noise_flicker']) * 1e9:.4g}")
     print(f"c1_pf = {parameters.effective_differential(nodes, '1') * 1e12:.5g}")

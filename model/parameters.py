@@ -16,6 +16,7 @@ from measure.table import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 32
 ALPHA_INPUT = 0.3
+POLE_HZ = 1000.0
 NOISE_LOW_HZ = 1.0
 NOISE_HIGH_HZ = 1000.0
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -115,6 +116,10 @@ def sweep_steps(vdd):
         f"let alpha_pos = 1 - (ipos - izero) / (gm_small * {ALPHA_INPUT})",
         f"let alpha_neg = 1 - (ineg - izero) / (gm_small * {-ALPHA_INPUT})",
         "print alpha_pos alpha_neg",
+        f"ac lin 1 {POLE_HZ} {POLE_HZ}",
+        "let phase = cph(i(vsense))",
+        f"let tau = tan(-phase) / (2 * pi * {POLE_HZ})",
+        "print tau",
     ]
     return "\n".join(steps)
 
@@ -133,10 +138,10 @@ def noise_steps(vdd):
 # TRANSCONDUCTOR
 
 def transconductor(header, netlist, vdd, workdir):
-    """Gm and gout for each code, alpha at the middle code, input-referred noise at the middle code."""
+    """Gm and gout for each code; alpha, the mirror pole and input-referred noise at the middle code."""
     common = dict(header=header, netlist=netlist, vdd=vdd)
     names = [f"gm{code}" for code in range(CODES)] + [f"gout{code}" for code in range(CODES)]
-    names += ["alpha_pos", "alpha_neg"]
+    names += ["alpha_pos", "alpha_neg", "tau"]
     text = run_deck(TRANSCONDUCTOR.format(output=SHORT, steps=sweep_steps(vdd), **common), "transconductor", workdir)
     swept = read_results(text, names)
     text = run_deck(TRANSCONDUCTOR.format(output=LOAD, steps=noise_steps(vdd), **common), "transconductor_noise", workdir)
@@ -151,9 +156,11 @@ def transconductor(header, netlist, vdd, workdir):
     for low, high in zip(gm, gm[1:]):
         if not high > low:
             raise MeasureError("Gm does not rise with the code")
+    if swept["tau"] < 0:
+        raise MeasureError(f"Gm leads in phase at {POLE_HZ:g} Hz (tau {swept['tau']:.3g} s)")
     alpha = (swept["alpha_pos"] + swept["alpha_neg"]) / 2
     white, flicker = split_noise(noise["input_low"], noise["input_high"])
-    return {"gm": gm, "gout": gout, "alpha": alpha, "alpha_pos": swept["alpha_pos"],
+    return {"gm": gm, "gout": gout, "alpha": alpha, "tau": swept["tau"], "alpha_pos": swept["alpha_pos"],
             "alpha_neg": swept["alpha_neg"], "noise_white": white, "noise_flicker": flicker}
 
 
@@ -297,7 +304,7 @@ def node_capacitances(header, netlist, workdir):
 def model_card(parameters, name="transconductor_card"):
     fields = [f"gm{code}={value:.6e}" for code, value in enumerate(parameters["gm"])]
     fields += [f"gout{code}={value:.6e}" for code, value in enumerate(parameters["gout"])]
-    fields += [f"alpha={parameters['alpha']:.6e}", f"vref={ALPHA_INPUT}",
+    fields += [f"alpha={parameters['alpha']:.6e}", f"vref={ALPHA_INPUT}", f"tau={parameters['tau']:.6e}",
                f"noise_white={parameters['noise_white']:.6e}", f"noise_flicker={parameters['noise_flicker']:.6e}"]
     lines = [f".model {name} transconductor_model"]
     lines += ["+ " + " ".join(fields[start:start + 4]) for start in range(0, len(fields), 4)]

@@ -6,6 +6,7 @@ module transconductor_model(inp, inn, outp, outn, cm, code0, code1, code2, code3
   inout inp, inn, outp, outn, cm;
   input code0, code1, code2, code3, code4;
   electrical inp, inn, outp, outn, cm, code0, code1, code2, code3, code4;
+  electrical lag;
 
   // TRANSCONDUCTANCE AND OUTPUT CONDUCTANCE PER CODE
   parameter real gm0 = 37.3e-9 from (0:inf);
@@ -76,6 +77,7 @@ module transconductor_model(inp, inn, outp, outn, cm, code0, code1, code2, code3
   // LINEARITY, NOISE, COMMON MODE
   parameter real alpha = 0 from [0:0.5);          // Gm loss at vref, as a fraction
   parameter real vref = 0.3 from (0:inf);
+  parameter real tau = 0 from [0:inf);            // mirror pole, s
   parameter real noise_white = 0 from [0:inf);    // input-referred, V^2/Hz
   parameter real noise_flicker = 0 from [0:inf);  // input-referred at 1 Hz, V^2/Hz
   parameter real gcm = 1e-6 from (0:inf);         // common-mode hold of the CMFB
@@ -124,8 +126,12 @@ module transconductor_model(inp, inn, outp, outn, cm, code0, code1, code2, code3
       default: begin gm = gm0; gout = gout0; end
     endcase
 
+    // vin through the mirror pole, 1 / (1 + s tau)
+    I(lag) <+ V(lag) - V(inp, inn);
+    I(lag) <+ tau * ddt(V(lag));
+
     // i = Gm vin (1 - alpha (vin / vref)^2), pushed into outp
-    vin = V(inp, inn);
+    vin = V(lag);
     I(outn, outp) <+ gm * vin * (1 - alpha * vin * vin / (vref * vref));
     I(outp, outn) <+ gout * V(outp, outn);
 

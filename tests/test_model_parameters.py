@@ -91,12 +91,13 @@ def test_noise_that_rises_with_frequency_fails():
 
 def test_model_card_carries_every_code():
     block = {"gm": [1e-9 * (31 + code) for code in range(32)], "gout": [1e-12] * 32, "alpha": 0.004,
-             "noise_white": 1e-12, "noise_flicker": 1e-10}
+             "tau": 9e-6, "noise_white": 1e-12, "noise_flicker": 1e-10}
     card = parameters.model_card(block)
     assert card.startswith(".model transconductor_card transconductor_model")
     assert "gm31=6.200000e-08" in card
     assert "gm0=3.100000e-08" in card
     assert "alpha=4.000000e-03" in card
+    assert "tau=9.000000e-06" in card
     assert card.count("gout") == 32
 
 
