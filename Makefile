@@ -21,6 +21,8 @@ help:
 	@echo "make comparator  StrongARM offset over 30 mismatch samples at the three corners (about 6 minutes)"
 	@echo "make crossings   shortest benches and calibrate at the four crossing corners"
 	@echo "make mismatch    calibrate at tt over 30 fixed-seed mismatch samples"
+	@echo "make sweep       cutoff and passband gain at all 32 codes, model against transistors"
+	@echo "make ecg         10 s ECG-like record through the model"
 	@echo "make plots       datasheet plots from the last calibrate run at the three corners"
 	@echo "make layout-png  doc/layout.png from the last layout build"
 	@echo "make clean       remove build/"

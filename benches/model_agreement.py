@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.netlist_kind import cell_kind  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 from model import parameters  # noqa: E402
-from model.runs import characterise, environment, run_model, run_transistors  # noqa: E402
+from model.runs import characterise, environment, nearest_code, run_model, run_model_noise, run_transistors  # noqa: E402
 
 COMPARED_CODES = (0, 13, 31)
 
@@ -28,6 +28,9 @@ def main():
         kind = cell_kind(Path(netlist).read_text(errors="replace"), "lpf_core")
         block, nodes, card = characterise(header, netlist, vdd, workdir)
         model, _ = run_model(COMPARED_CODES, card, nodes, vdd, workdir)
+        every_code, _ = run_model(range(32), card, nodes, vdd, workdir, stem="model_code")
+        noise_code = nearest_code(every_code)
+        noise = run_model_noise(noise_code, card, nodes, vdd, workdir)
         transistors, _ = run_transistors(COMPARED_CODES, header, netlist, vdd, workdir)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -45,6 +48,8 @@ def main():
     print(f"tau_us = {block['tau'] * 1e6:.4g}")
     print(f"noise_white_nv = {math.sqrt(block['noise_white']) * 1e9:.4g}")
     print(f"noise_flicker_1hz_nv = {math.sqrt(block['noise_flicker']) * 1e9:.4g}")
+    print(f"vn_uv_model = {noise * 1e6:.4g}")
+    print(f"noise_code_model = {noise_code}")
     print(f"c1_pf = {parameters.effective_differential(nodes, '1') * 1e12:.5g}")
     print(f"c2_pf = {parameters.effective_differential(nodes, '2') * 1e12:.5g}")
     print(f"lpf_core_extracted = {1 if kind == 'extracted' else 0}")

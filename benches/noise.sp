@@ -40,5 +40,11 @@ noise v(outp, outn) vinp dec 20 0.5 1k 1
 print all
 let vn_uv = onoise_total * 1e6
 echo "vn_uv = $&vn_uv"
+
+* DENSITY FOR THE DATASHEET
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

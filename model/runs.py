@@ -6,6 +6,7 @@ from pathlib import Path
 
 from measure.cutoff import cutoff_hz
 from measure.ngspice import run_deck
+from measure.results import read_results
 from measure.table import MeasureError, read_table
 from model import parameters
 
@@ -175,4 +176,14 @@ def nearest_code(cutoffs_by_code, target=150.0):
     if not cutoffs_by_code:
         raise MeasureError("no cutoff to choose from")
     return min(cutoffs_by_code, key=lambda code: (abs(cutoffs_by_code[code][0] - target), code))
+
+
+def run_model_noise(code, card, nodes, vdd, workdir, stem="model_noise"):
+    """Integrated output noise of the model filter from 0.5 Hz to 1 kHz, in volts."""
+    steps = "\n".join([parameters.alter_code(code, vdd), "noise v(outp, outn) vinp dec 20 0.5 1k 1",
+                        "print onoise_total"])
+    text = run_deck(MODEL.format(library=parameters.osdi_library(), card=card, root=ROOT,
+                                 capacitances=parameters.capacitance_parameters(nodes), bench=BENCH.format(vdd=vdd),
+                                 steps=steps), stem, workdir)
+    return read_results(text, ["onoise_total"])["onoise_total"]
 
