@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := transconductor cmfb integrator_cap integrator_c1 integrator_c2 strongarm ref_ladder bias
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all help netlists venv test calibrate signoff corners comparator plots clean
+.PHONY: all help netlists venv test calibrate signoff corners comparator plots model-plots noise-density clean
 all: netlists cosim model layout extracted
 
 help:
@@ -24,6 +24,8 @@ help:
 	@echo "make sweep       cutoff and passband gain at all 32 codes, model against transistors"
 	@echo "make ecg         10 s ECG-like record through the model"
 	@echo "make plots       datasheet plots from the last calibrate run at the three corners"
+	@echo "make noise-density  output noise density at the three corners"
+	@echo "make model-plots doc/code_sweep.png, doc/ecg.png and doc/noise.png from make sweep, ecg and noise-density"
 	@echo "make layout-png  doc/layout.png from the last layout build"
 	@echo "make clean       remove build/"
 
@@ -66,6 +68,14 @@ $(PLOT_VENV)/.done:
 
 plots: $(PLOT_VENV)/.done
 	$(PLOT_VENV)/bin/python doc/plots.py build/signoff/larkgm.sim.calibrate/spec/calibrate doc
+
+# after make sweep, make ecg and make noise-density
+model-plots: $(PLOT_VENV)/.done
+	$(PLOT_VENV)/bin/python doc/model_plots.py $(BUILD)/sweep/spec/sweep $(BUILD)/ecg/spec/ecg $(BUILD)/noise/spec/noise doc
+
+# output noise density at the three corners, for the datasheet
+noise-density: all
+	signoff sim signoff/larkgm.toml noise --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/noise
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
