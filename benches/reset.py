@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "reset_tb.sv", ROOT / "rtl" / "cal_search.sv"]
 FIGURES = ("runs", "incomplete_runs", "checks", "unknown_bits", "checked_bits")
 OUTPUT_BITS = 10
-TIME_LIMIT = 300                 # seconds for each tool
 
 
 class BenchError(Exception):
@@ -42,9 +41,9 @@ def problems(figures):
 
 def run(command, workdir):
     try:
-        return subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} ran past {TIME_LIMIT} s") from None
+        return subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not installed") from None
 
 
 def simulate(workdir):

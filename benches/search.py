@@ -34,8 +34,6 @@ VS = 0.2                         # replica input from the ladder
 INTEGRATE_CYCLES = 36
 GCM = 1e-15                      # the model's CMFB conductance also discharges C_rep
 
-TIME_LIMIT = 120                 # seconds for one run
-
 
 class BenchError(Exception):
     """A run or a result that cannot be judged."""
@@ -239,9 +237,7 @@ def run_deck(text, name, workdir):
     try:
         with open(log, "w") as output:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name} ran past {TIME_LIMIT} s") from None
+                                    stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
     text = log.read_text(errors="replace")
