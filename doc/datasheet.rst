@@ -14,9 +14,13 @@ filter figure below is simulated on its extraction (capacitance only, with
 parallel fingers merged into one device). The calibrator's replica
 transconductor is the same drawn cell, extracted. The CMFBs, the bias cell,
 the rest of the calibrator and the logic's drivers are schematics with
-estimated wire loads. Each table names the run that made its figures. The
-runs were made on the design of the commit that carries this file, and CI
-runs the same benches at the three corners through ``signoff run``.
+estimated wire loads. A Verilog-A model of the transconductor, whose
+parameters come from transistor runs at the same corner, carries the long
+records (all 32 codes, THD, an ECG-like record). Each table names the run
+that made its figures and whether they come from the model or the
+transistors. The runs were made on the design of the commit that carries
+this file, and CI runs the same benches at the three corners through
+``signoff run``.
 
 Ports
 -----
@@ -128,14 +132,27 @@ and the others from
      - 1.19
      - 0.71
      - core extracted
+   * - Model cutoff against transistors, worst of codes 0, 13, 31 (%)
+     - 3 or less
+     - 0.019
+     - 0.016
+     - 0.026
+     - model and core extracted
+   * - THD, 600 mVpp differential at 40 Hz (dB)
+     - -46 or less (stretch)
+     - -56.9
+     - -59.5
+     - -54.0
+     - model
 
 The noise row is an estimate from .noise on the filter held at the code
 nearest 150 Hz (codes 15, 24 and 6). ngspice has no periodic noise
 analysis, and the clocked calibration loop is idle once done rises. In the
 flat extraction the noise listing names devices (m.xfilter.xcore.x121 leads
 at every corner, a mirror leg), so the grouping by transconductor that the
-schematic gave is lost. The model rows (model cutoff, THD) and the logic
-rows are not built yet and stand in signoff/pending.
+schematic gave is lost. The model rows come from
+``signoff sim signoff/larkgm.toml model thd --corner tt,ss_cold,ff_hot -j 3``
+and the logic rows are under Logic below.
 
 .. image:: response.png
 
@@ -143,7 +160,11 @@ rows are not built yet and stand in signoff/pending.
 
 Both plots are written by ``doc/plots.py`` (``make plots`` reads the
 folder of ``make corners``; these were drawn from the calibrate runs named
-above).
+above). The output noise density below is from the noise bench at the
+three corners (``make noise-density``, core extracted, codes 15, 24 and 6),
+drawn by ``doc/model_plots.py`` (``make model-plots``).
+
+.. image:: noise.png
 
 Crossings
 ---------
@@ -431,6 +452,253 @@ whose netlists hold the extraction (the benches print lpf_core_extracted
 and transconductor_extracted), meet both rows at every corner: noise 76.7
 to 78.1 uV and alpha 0.34 to 0.64 percent.
 
+Model
+-----
+
+model/transconductor.va (typed out by model/gen_transconductor_va.py,
+compiled by OpenVAF with ``make model``) is one transconductor: a
+differential input through the mirror pole, a short-circuit output current
+Gm(code) vin (1 - alpha (vin / 0.3 V)^2), an output conductance gout(code),
+input-referred white and flicker noise, and a hold on the output common
+mode alone. model/lpf_model.spice puts four of them around C1 and C2 as in
+lpf_core.
+
+Every bench that uses the model first measures its parameters on the
+transistors at its own corner, through the netlist that signoff gives
+(transconductor and lpf_core extracted, CMFB and bias schematic), so no
+result passes between benches:
+
+- Gm and gout at all 32 codes, from the short-circuit current for plus
+  and minus 5 mV in and for plus and minus 10 mV across the outputs.
+- alpha at code 13, the mean of its two signs at 300 mV.
+- The mirror pole tau, from the phase of Gm at 1 kHz.
+- White and flicker noise from .noise at 1 Hz and 1 kHz, code 13.
+- The node capacitances, read from lpf_core's netlist. A capacitor
+  between the two sides of a node is floating, one from a side to any
+  other net is grounded, and each MIM unit takes the capacitance that a
+  one-unit ngspice run gives at the corner. The transistors' own
+  capacitances are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model parameter (model bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gm at code 13 (nS)
+     - 73.5
+     - 68.4
+     - 79.8
+   * - Gm / gout, worst code (dB)
+     - 66.8
+     - 64.9
+     - 67.8
+   * - alpha (%)
+     - 0.45
+     - 0.34
+     - 0.64
+   * - Mirror pole tau (us)
+     - 8.20
+     - 7.60
+     - 9.20
+   * - Input noise, white (nV/sqrt(Hz))
+     - 2267
+     - 2409
+     - 2110
+   * - Input noise, flicker at 1 Hz (nV/sqrt(Hz))
+     - 8538
+     - 9443
+     - 7516
+   * - C1, C2 differential, as read (pF)
+     - 115.2, 56.6
+     - 130.2, 64.0
+     - 101.2, 49.8
+   * - Model cutoff at codes 0, 13, 31 (Hz)
+     - 102.64, 144.99, 204.86
+     - 84.59, 119.05, 167.95
+     - 126.89, 179.95, 254.70
+   * - lpf_core cutoff at codes 0, 13, 31 (Hz)
+     - 102.62, 144.97, 204.83
+     - 84.58, 119.03, 167.93
+     - 126.85, 179.92, 254.66
+   * - Model output noise at the code nearest 150 Hz (uV)
+     - 75.6 (code 14)
+     - 81.2 (code 24)
+     - 70.1 (code 6)
+
+The model's noise stands within 10 percent of the transistors' 76.7 to
+78.1 uV. It carries the noise densities of code 13 at every code, and the
+mirror legs that dominate the noise change with the code.
+
+The THD row runs the model filter at the code whose model cutoff lies
+nearest 150 Hz (codes 14, 24 and 6) with 300 mV peak differential at 40 Hz
+from 10 kohm a side, and takes harmonics 2 to 9 over 8 periods after 0.1 s
+(measure/thd.py). The third harmonic is all of it, as the cubic model
+gives no even order.
+
+Code sweep
+~~~~~~~~~~
+
+``make sweep`` runs all 32 codes on the model and on lpf_core extracted at
+the three corners (benches/model_records.toml, bench sweep). The model
+stays within 0.027 percent of the transistors at every code and corner.
+Each code step moves the cutoff by 1.3 to 3.9 percent (the binary legs
+against the fixed leg of 31 units), and the passband gain stays between
+-0.010 and -0.007 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep of 32 codes (make sweep)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cutoff at codes 0 and 31, model (Hz)
+     - 102.6, 204.9
+     - 84.6, 168.0
+     - 126.9, 254.7
+   * - Worst model disagreement (%)
+     - 0.021
+     - 0.018
+     - 0.027
+   * - Model run, 32 AC analyses (s)
+     - 0.065
+     - 0.070
+     - 0.070
+   * - Transistor run, 32 operating points and AC analyses (s)
+     - 93.7
+     - 50.7
+     - 94.4
+   * - Speed ratio
+     - 1443
+     - 722
+     - 1346
+
+Both times are wall time of one ngspice process on one core, measured by
+the bench in the same run, with the three corners running side by side.
+The model's time is mostly the start of ngspice.
+
+.. image:: code_sweep.png
+
+ECG record
+~~~~~~~~~~
+
+model/ecg_record.py types out a 10 s differential record at 8 kHz from the
+dynamical ECG model of McSharry, Clifford, Tarassenko and Smith ("A
+dynamical model for generating synthetic electrocardiogram signals", IEEE
+Transactions on Biomedical Engineering, 2003), at 72 beats a minute with an
+R wave of 150 mV. Baseline wander (30 mV at 0.15 Hz, 20 mV at 0.27 Hz),
+20 mV of 50 Hz mains, tones at 1.25, 1.9 and 2.7 kHz and 4 mV rms of seeded
+noise between 1 and 3 kHz are added. ``make ecg`` passes it through the
+model at tt (code 14, model cutoff 148.7 Hz) and measure/ecg_error.py
+compares the output with an ideal 150 Hz Butterworth of the same input,
+both limited to 0.5 to 100 Hz, after the first 2 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ECG record (make ecg, model, tt)
+     - Value
+   * - In-band error, RMS (uV)
+     - 161.4
+   * - In-band error against the ideal in-band output (%)
+     - 0.48
+   * - In-band output, RMS (mV)
+     - 33.6
+   * - Simulation time of the 10 s record (s)
+     - 3.8
+
+Most of the in-band error is the 0.9 percent lower cutoff of code 14 on
+the model, against the ideal 150 Hz.
+
+.. image:: ecg.png
+
+Logic
+-----
+
+cal_search is checked three ways, each a command bench of
+signoff/larkgm.toml with its rows at tt.
+
+- Search bench (benches/search.py): cal_search in Verilator co-simulation
+  in ngspice around a behavioural calibrator of the model transconductor,
+  a floating C_rep with precharge and chop, and a comparator that samples
+  at the strobe. Targets lie on every code and at 0.1 and 0.9 of a step
+  above each, 95 cases, and each expects the nearer code, done after 240
+  cycles and rep_en falling with done.
+- Reset test (benches/reset.py, benches/reset_tb.sv, Icarus): reset held
+  and released, en dropped mid-calibration, en released close to a clock
+  edge on either side, the clock stopped high and low, and en toggled
+  while the clock is stopped. All ten outputs are checked for x or z at
+  every clock edge and after each event.
+- Flow (flow/run.py): the stock OpenROAD flow on sky130hd with the slow
+  (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5 percent
+  derate and the 32.768 kHz clock, then each corner's slack with that
+  corner's Liberty alone on the routed design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``signoff sim signoff/larkgm.toml search``, ``reset``, ``flow``)
+     - Limit
+     - Value
+   * - Search bench failures, of cases
+     - 0, of 32 or more
+     - 0 of 95
+   * - Reset test unknown output bits, of bits checked
+     - 0, of 9 or more
+     - 0 of 10
+   * - Routing violations
+     - 0
+     - 0
+   * - Setup slack, slow and fast (ns)
+     - 0 or more
+     - 24412, 24413
+   * - Hold slack, slow and fast (ns)
+     - 0 or more
+     - 0.565, 0.164
+   * - Derate applied (%)
+     - 5 or more
+     - 5
+
+The setup slack is the clock period less the 20 percent budget given to
+each port, so it says little about the logic itself. Hold is tightest at
+the fast corner, from cmp into the code registers.
+
+Planted faults
+--------------
+
+Each planted fault is a patch applied to a copy of the project by signoff's
+faults check in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - tests/faults/short_degeneration.patch
+     - 20 resistor segments in the transconductor's generator, where 200
+       are drawn (schematic and layout both move)
+     - spec:alpha (alpha 41.8 percent)
+   * - tests/faults/half_bias_diode.patch
+     - the bias diode at half its length, so every tail runs at half
+       current
+     - spec:alpha (2.81 percent at tt, 3.67 at ff_hot); the model's alpha
+       moves from 0.45 to 2.81 percent at tt, and its THD from -56.9 to -40.6 dB
+   * - tests/faults/uncrossed_gm2_inputs.patch
+     - gm2's inputs not crossed in the layout script
+     - lvs of signoff/lpf_core.toml
+   * - tests/faults/stale_decision.patch
+     - cmp registered one edge before the decision, so each trial takes
+       the previous trial's result
+     - spec:search_bench_failures (92 of 95 cases miss)
+
+The fault figures are from runs on a patched copy outside CI
+(``signoff sim signoff/larkgm.toml alpha --corner tt,ff_hot`` and the model
+and thd benches at tt for the bias fault, benches/search.py for the logic
+fault).
+
 Simulation time
 ---------------
 
@@ -439,13 +707,18 @@ The benches simulate signoff's extraction with the parallel fingers merged
 lpf_core become 335 MOS, 816 resistor segments and the MIM units. One
 calibrate run at ss_cold on the extracted core took 11.0 minutes on one
 core (``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``),
-against 7.1 minutes at tt on the schematic, within the 15 minutes planned
-and the bench's 20-minute limit.
+against 7.1 minutes at tt on the schematic, within the 15 minutes planned.
+While CI runs every other bench beside it, one calibrate run took about
+14 minutes, and one run passed 20 minutes under heavier load, so the bench
+may take 30 minutes, the most that signoff allows. The model and thd
+benches take about 3 minutes a corner, most of it the transconductor's
+sweep over 32 codes.
 
-Not yet done
-------------
+Open items
+----------
 
-- The Verilog-A model, its cutoff comparison and the THD stretch row.
-- The search logic's self-checking bench, reset test and flow run.
 - The CMFBs, bias cell and calibrator are not drawn, so signoff/lpf_core.toml
-  judges its spec rows on the schematic (see Layout).
+  judges its spec rows on the schematic (see Layout). Both rows stand in
+  signoff/pending with a 'tool:' reason.
+- The noise stretch row (50 uV) is missed at every corner (76.7 to
+  78.1 uV).

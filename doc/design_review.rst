@@ -58,8 +58,9 @@ table keeps each finding, what was done about it and the run that covers it.
      - medium
      - C_rep made half a step large, so the search rounds to the nearest
        code.
-     - calibrate bench at tt prints the trimmed code; search-bench targets
-       between codes come with the search bench.
+     - calibrate bench at tt prints the trimmed code; the search bench
+       places targets on all 32 codes and at 0.1 and 0.9 of a step above
+       each, and expects the nearer code (95 cases, search_bench rows, CI).
    * - R6
      - A trial code applied during precharge releases a common-mode step
        that a narrow DDA cannot absorb, so the replica's common mode sags
@@ -86,8 +87,12 @@ table keeps each finding, what was done about it and the run that covers it.
        the model reads 1.7 to 3.5 percent above the transistors.
      - medium
      - Model sweep to measure gout per code and read node capacitances.
-     - Not built yet. The model and its model_cutoff row come with the
-       model work.
+       The first model, with gout and the node capacitances but no mirror
+       pole, still read 0.5 to 2.0 percent below the transistors, so the
+       model also carries the transconductor's mirror pole (7.6 to 9.2 us,
+       from the phase of Gm at 1 kHz).
+     - model bench (model_cutoff row) at every corner, codes 0, 13 and 31,
+       in CI; make sweep at all 32 codes.
    * - R10
      - At 1.62 V and 0 C with 0.75 V on one input the tail has about
        0.26 V left.
@@ -146,7 +151,10 @@ table keeps each finding, what was done about it and the run that covers it.
      - The layout script reads every size from the leaf netlists. The
        fault now cuts the resistor's segment count in the generator, which
        moves schematic and layout together.
-     - faults check of signoff/larkgm.toml (CI).
+     - faults check of signoff/larkgm.toml (CI). The second circuit
+       fault halves the bias diode's length in the generator of the bias
+       cell, which stays schematic, so it reaches every bench that holds
+       the cell.
    * - R17
      - calibrate included the schematic lpf_core after the extraction, so
        the include order would decide which core ran.

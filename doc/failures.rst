@@ -142,6 +142,25 @@ Extra capacitance across the integrating capacitors
    still reads C1 and C2 about 2.3 percent high, and the trim is centred on
    the extracted figures.
 
+Model
+-----
+
+Model cutoff 0.5 to 2.0 percent below the transistors
+   The first model carried Gm and gout for every code and the node
+   capacitances read from the extracted netlist, and still read low by an
+   error that grew with the cutoff: -0.5 to -1.2 percent at ss_cold and
+   -1.0 to -2.0 percent at ff_hot over codes 0 to 31. The transconductor's
+   mirror pole lags Gm by 0.8 degrees at 250 Hz, which raises the filter's
+   Q and its -3 dB point. The model bench now measures the pole from the
+   phase of Gm at 1 kHz, and the model passes its input through it. The
+   disagreement fell to 0.03 percent or less (model bench at the three
+   corners, core extracted).
+
+Common-mode hold loaded the differential mode
+   The model's stand-in for the CMFB first tied each output to vcm through
+   1 uS, which is 13 times Gm, so the model's cutoff sat near 1.2 kHz at
+   every code. The hold now acts on the output common mode alone.
+
 Measurement scripts
 -------------------
 

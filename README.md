@@ -45,7 +45,10 @@ fingers merged), while the CMFBs, bias, calibrator and logic stay
 schematic. The calibrate figures come from
 `signoff sim benches/crossings.toml calibrate --corner tt,ss_cold,ff_hot,... -j 4`
 and the others from `signoff sim signoff/larkgm.toml alpha noise idd cmfb startup offset --corner tt,ss_cold,ff_hot -j 4`,
-both run on this commit's design. CI (`.ci/run`) runs the same benches at
+`signoff sim signoff/larkgm.toml model thd --corner tt,ss_cold,ff_hot -j 3`
+and `signoff sim signoff/larkgm.toml search reset flow`, all run on this
+commit's design. The model rows use the Verilog-A model, whose parameters
+each bench measures on the transistors at its own corner. CI (`.ci/run`) runs the same benches at
 the same corners through `signoff run`. Corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C,
 res and cap low).
@@ -63,14 +66,22 @@ res and cap low).
 | Output common-mode settling after power-up (ms) | 2 or less | 0.89 | 1.19 | 0.71 | core extracted |
 | lpf_core DRC errors (KLayout deck, Magic full rules) | 0 | 0 | | | layout |
 | lpf_core LVS | match | match (1172 devices, 16 ports) | | | layout |
-| Model cutoff error, THD, search bench, reset test, flow | see specification | not built | | | pending |
+| Model cutoff against transistors, codes 0, 13, 31 (%) | 3 or less | 0.019 | 0.016 | 0.026 | model and core extracted |
+| THD, 600 mVpp differential at 40 Hz (dB) | -46 or less (stretch) | -56.9 | -59.5 | -54.0 | model |
+| Search bench failures, of cases | 0, of 32 or more | 0 of 95 | | | Verilator co-simulation around the model |
+| Reset test unknown output bits, of bits checked | 0, of 9 or more | 0 of 10 | | | Icarus, RTL |
+| Routing violations; setup and hold slack, slow and fast (ns) | 0; 0 or more, 5 % derate | 0; 24412, 0.565, 24413, 0.164 | | | OpenROAD, sky130hd |
 
 Over the four crossings of the supply, temperature and passive ranges the
 trimmed cutoff is 148.8 to 152.6 Hz, and the mean error of the three corners
 and four crossings is +0.45 percent (the crossing runs named in the
 datasheet, which `make crossings` repeats, core extracted). Over 30
 mismatch samples at tt it is 151.39 Hz on average with a sigma of 0.42 Hz,
-all at code 15 (`make mismatch JOBS=8`, core extracted).
+all at code 15 (`make mismatch JOBS=8`, core extracted). On the model, all
+32 codes agree with the extracted core within 0.027 percent and run about
+700 to 1400 times faster (`make sweep`), and a 10 s ECG-like record leaves
+an in-band error of 0.48 percent against an ideal 150 Hz Butterworth
+(`make ecg`).
 
 The datasheet (doc/datasheet.rst) has the rest. Rows that are not met or not
 built yet are listed in signoff/pending, which CI prints. The noise and
@@ -84,8 +95,8 @@ extraction.
 On a machine with the tools below, two commands do all the set-up:
 
 ```
-make calibrate    # main job: builds the netlists, the co-simulation library, the layout and its extraction, then calibrates larkgm at tt
-make test         # measurement-script, netlist-merge and search-logic tests
+make calibrate    # main job: builds the netlists, the co-simulation library, the model, the layout and its extraction, then calibrates larkgm at tt
+make test         # measurement-script, model, netlist-merge, flow-report and search-logic tests
 ```
 
 `.ci/run` installs what it needs, builds everything from source, runs
@@ -95,8 +106,10 @@ signoff/pending.
 The project needs these tools on PATH: `signoff` (the project's sign-off
 tool, which runs the benches at the corners, checks DRC and LVS of the
 drawn cells and judges every row of the specification), ngspice 45 with
-XSPICE and d_cosim, Verilator, Icarus Verilog, xschem, Magic, Netgen,
-KLayout and Python 3.11, with the sky130A PDK under `$PDK_ROOT`. The layout
+XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD
+with the stock OpenROAD flow scripts under `$FLOW_HOME`, xschem, Magic,
+Netgen, KLayout and Python 3.11 with numpy, with the sky130A PDK under
+`$PDK_ROOT`. The layout
 picture needs KLayout's Python module (`$PYTHON_EXE`). Only a SIGNOFF PASS
 verdict is signed off. While rows stand in signoff/pending the verdict is
 SIGNOFF OPEN.
@@ -109,7 +122,9 @@ SIGNOFF OPEN.
 | spice/ | lpf_core, filter, calibrator, cal_logic and the larkgm top, written by hand above the leaves |
 | layout/ | lpf_core.tcl (the Magic script that draws the core), the finger-merging script for the extraction, the layout renderer |
 | rtl/ | cal_search and its d_cosim wrapper |
-| benches/ | ngspice decks, the calibrate command bench and the crossing configuration |
+| model/ | the Verilog-A transconductor (typed out by its generator), the model filter, the parameter runs and the ECG record generator |
+| flow/ | the OpenROAD flow script for cal_search on sky130hd |
+| benches/ | ngspice decks, the command benches (calibrate, model, thd, search, reset) and the configurations of the crossings and the long model records |
 | measure/ | measurement scripts used by the benches |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
