@@ -310,15 +310,29 @@ by about 2.7 percent at the same code (146.0 Hz at ss_cold), and C_rep went
 to 167 units (41.75 pF), which gives the figures above.
 
 Over 30 fixed-seed mismatch samples at tt (``make mismatch JOBS=8``, core
-extracted) every sample trims to code 15. The cutoff is 151.39 Hz on
-average with a sigma of 0.42 Hz (0.28 percent), and the worst sample is
-152.12 Hz. The chop and the 0.7 mV comparator keep the spread well inside
-the step of about 2.3 percent (R4).
+extracted) every sample trims to code 15. The chop and the 0.7 mV
+comparator keep the spread well inside the step of about 2.3 percent (R4).
 
-The StrongARM's offset is 0.70 mV sigma at tt, 0.65 mV at ss_cold and
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch at tt, 30 samples (make mismatch)
+     - Value
+   * - Trimmed code
+     - 15 in every sample
+   * - Cutoff, mean (Hz)
+     - 151.39
+   * - Cutoff, sigma (Hz)
+     - 0.42 (0.28 percent)
+   * - Cutoff, worst sample (Hz)
+     - 152.12
+   * - Output offset sigma, untrimmed, code 13 (mV, offset bench)
+     - 3.59
+
+The StrongARM's offset is 0.69 mV sigma at tt, 0.65 mV at ss_cold and
 0.81 mV at ff_hot (30 fixed-seed samples, found by bisection on C_rep, from
-``make comparator`` outside CI, schematic, with the earlier C_rep of 165
-units).
+``make comparator`` outside CI, schematic, with C_rep of 167 units as a
+load).
 
 Transconductor
 --------------
@@ -694,10 +708,10 @@ faults check in CI.
        the previous trial's result
      - spec:search_bench_failures (92 of 95 cases miss)
 
-The fault figures are from runs on a patched copy outside CI
-(``signoff sim signoff/larkgm.toml alpha --corner tt,ff_hot`` and the model
-and thd benches at tt for the bias fault, benches/search.py for the logic
-fault).
+signoff's faults check caught all four in the same CI run (the bias fault
+with alpha of 2.24 to 3.67 percent over the corners). The model and THD
+figures of the bias fault are from runs on a patched copy outside CI
+(the model and thd benches at tt).
 
 Simulation time
 ---------------
@@ -708,9 +722,11 @@ lpf_core become 335 MOS, 816 resistor segments and the MIM units. One
 calibrate run at ss_cold on the extracted core took 11.0 minutes on one
 core (``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``),
 against 7.1 minutes at tt on the schematic, within the 15 minutes planned.
-While CI runs every other bench beside it, one calibrate run took about
-14 minutes, and one run passed 20 minutes under heavier load, so the bench
-may take 30 minutes, the most that signoff allows. The model and thd
+While CI runs every other bench and the drawn core's checks beside it, a
+calibrate run takes 19 to 20 minutes (CI of the commit before this
+datasheet's figures were last edited: ``.ci/run`` on a clean clone with an
+empty HOME, 27.1 minutes in all), so the bench may take 30 minutes, the
+most that signoff allows. The model and thd
 benches take about 3 minutes a corner, most of it the transconductor's
 sweep over 32 codes.
 
