@@ -32,7 +32,6 @@ GM_UNIT = 1e-9                   # Gm(code) = GM_UNIT * (FIXED_UNITS + code)
 VREF = 0.4                       # precharge across C_rep
 VS = 0.2                         # replica input from the ladder
 INTEGRATE_CYCLES = 36
-GCM = 1e-15                      # the model's CMFB conductance also discharges C_rep
 
 
 class BenchError(Exception):
@@ -168,7 +167,7 @@ sinnx tapp rin chop 0 on_high
 nreplica rip rin rop ron cm code0 code1 code2 code3 code4 replica
 .model replica transconductor_model {gm}
 + {gout}
-+ alpha=0 gcm={gcm}
++ alpha=0
 
 * OUTPUT CHOP
 soutp rop capa 0 chop on_low
@@ -212,7 +211,7 @@ def build_deck(tenths, library, osdi):
     return DECK.format(
         target=tenths / 10, expected=expected_code(tenths), osdi=osdi, library=library, vdd=VDD, half=VDD / 2,
         edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, en_at=EN_AT, en_end=EN_AT + EDGE, half_vs=VS / 2,
-        gm=gm, gout=gout, gcm=GCM, crep=crep_farads(tenths), refp=0.6 + VREF / 2, refn=0.6 - VREF / 2,
+        gm=gm, gout=gout, crep=crep_farads(tenths), refp=0.6 + VREF / 2, refn=0.6 - VREF / 2,
         stop=STOP, levels=levels)
 
 

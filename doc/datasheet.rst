@@ -591,7 +591,6 @@ against the fixed leg of 31 units), and the passband gain stays between
 
 Both times are wall time of one ngspice process on one core, measured by
 the bench in the same run, with the three corners running side by side.
-The model's time is mostly the start of ngspice.
 
 .. image:: code_sweep.png
 
@@ -623,8 +622,10 @@ both limited to 0.5 to 100 Hz, after the first 2 s.
    * - Simulation time of the 10 s record (s)
      - 3.8
 
-Most of the in-band error is the 0.9 percent lower cutoff of code 14 on
-the model, against the ideal 150 Hz.
+Against an ideal Butterworth at the model's own 148.66 Hz the same record
+gives 0.29 percent (97.0 uV, ``python3 -m measure.ecg_error`` with
+``--cutoff 148.66`` on the folder of ``make ecg``), so the lower cutoff of
+code 14 accounts for the larger part of the error.
 
 .. image:: ecg.png
 

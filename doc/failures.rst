@@ -149,7 +149,7 @@ Model cutoff 0.5 to 2.0 percent below the transistors
    The first model carried Gm and gout for every code and the node
    capacitances read from the extracted netlist, and still read low by an
    error that grew with the cutoff: -0.5 to -1.2 percent at ss_cold and
-   -1.0 to -2.0 percent at ff_hot over codes 0 to 31. The transconductor's
+   -1.0 to -2.0 percent at ff_hot at codes 0, 13 and 31. The transconductor's
    mirror pole lags Gm by 0.8 degrees at 250 Hz, which raises the filter's
    Q and its -3 dB point. The model bench now measures the pole from the
    phase of Gm at 1 kHz, and the model passes its input through it. The

@@ -26,8 +26,3 @@ set_input_delay {*}$outside -max $io_budget $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max $io_budget $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
-
-# en is released asynchronously to clk. Its removal check is cut because a
-# release next to an edge can disturb only armed and rep_en, and armed takes
-# a whole period to settle before the rest of the state moves.
-set_false_path -hold -from [get_ports en]
