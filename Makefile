@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 all: netlists cosim model layout extracted
 
 help:
-	@echo "make all         leaf netlists, the co-simulation library, the core layout and its merged extraction"
+	@echo "make all         leaf netlists, the co-simulation library, the Verilog-A model, the core layout and its merged extraction"
 	@echo "make layout      Magic draws lpf_core, transconductor and both capacitor arrays into build/layout"
 	@echo "make extracted   signoff extract of lpf_core and transconductor, parallel fingers merged"
 	@echo "make calibrate   whole-circuit calibration at tt (the main job)"
