@@ -724,8 +724,9 @@ calibrate run at ss_cold on the extracted core took 11.0 minutes on one
 core (``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``),
 against 7.1 minutes at tt on the schematic, within the 15 minutes planned.
 While CI runs every other bench and the drawn core's checks beside it, a
-calibrate run takes 19 to 20 minutes (``.ci/run`` of commits e94c70b and
-dec909b on a clean clone with an empty HOME, 27.1 and 27.5 minutes in all), so the bench may take 30 minutes, the
+calibrate run takes 15 to 20 minutes (``.ci/run`` of commits e94c70b,
+dec909b and 02b81e3 on a clean clone with an empty HOME, 27.1, 27.5 and
+22.5 minutes in all), so the bench may take 30 minutes, the
 most that signoff allows. The model and thd
 benches take about 3 minutes a corner, most of it the transconductor's
 sweep over 32 codes.

@@ -101,8 +101,8 @@ make test         # measurement-script, model, netlist-merge, flow-report and se
 
 `.ci/run` installs what it needs, builds everything from source, runs
 `make test`, then `signoff run` on each configuration in signoff/ and prints
-signoff/pending. On a clean clone with an empty HOME it took 27.5 minutes
-on 8 cores (commit dec909b), with larkgm at SIGNOFF PASS and lpf_core at SIGNOFF OPEN (its
+signoff/pending. On a clean clone with an empty HOME it took 22.5 minutes
+on 8 cores (commit 02b81e3), with larkgm at SIGNOFF PASS and lpf_core at SIGNOFF OPEN (its
 two 'tool:' rows).
 
 The project needs these tools on PATH: `signoff` (the project's sign-off
