@@ -4,7 +4,7 @@ PDK ?= sky130A
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
-LEAVES := transconductor cmfb integrator_cap integrator_c1 integrator_c2 strongarm ref_ladder bias
+LEAVES := transconductor cmfb bias integrator_c1 integrator_c2 integrator_crep strongarm switch_tg ref_ladder
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all help netlists venv test calibrate signoff corners comparator plots model-plots noise-density clean

@@ -13,7 +13,7 @@ vip inp_source 0 {0.6 + vd / 2}
 vin inn_source 0 {0.6 - vd / 2}
 rip inp_source inp 10k
 rin inn_source inn 10k
-xcrep inp inn integrator_cap units=167
+xcrep inp inn vss integrator_crep
 cbottom_p inp 0 0.5p
 cbottom_n inn 0 0.5p
 

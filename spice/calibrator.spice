@@ -1,14 +1,7 @@
 * calibrator
 
-* TRANSMISSION GATE
-* L = 0.5 um keeps the off leakage two decades under the replica's 7 nA at ff_hot
-.subckt switch_tg a b on off vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp a off b vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
 .subckt calibrator vrefp vrefn code0 code1 code2 code3 code4 rep_en rep_enn chop chopn
-+ precharge prechargen strobe vcm pbias cmp cmcr_drive cmcr vdd vss crep_units=167
++ precharge prechargen strobe vcm pbias cmp cmcr_drive cmcr vdd vss
 
 * REFERENCE TAPS
 xladder vrefp vrefn tapp tapn rep_en vdd vss ref_ladder
@@ -33,13 +26,13 @@ xchop_out3 rop capb chop chopn vdd vss switch_tg
 xchop_out4 ron capa chop chopn vdd vss switch_tg
 
 * INTEGRATING CAPACITOR
-* 41.75 pF, set from calibrate runs on the extracted core at the corners and
+* 167 units (41.75 pF), set from calibrate runs on the extracted core at the corners and
 * crossings so that the trim rounds to the nearest code. The chop reverses the
 * replica's Miller capacitors, so they add nothing here. The transconductor's mirror
 * pole (about 8 us) costs the replica charge at the chop and raises the filter's Q,
 * which alone calls for 40.5 pF on the schematic, and the extracted C1, C2 and their
 * wiring read about 2.7 percent above the schematic's values.
-xcrep capa capb integrator_cap units={crep_units}
+xcrep capa capb vss integrator_crep
 
 * PRECHARGE TO -VREF
 xpre_a capa vrefn precharge prechargen vdd vss switch_tg

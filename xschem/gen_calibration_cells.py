@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generates strongarm, ref_ladder, integrator_cap, integrator_c1 and integrator_c2 (.sch and .sym) beside this script.
+"""Generates strongarm, switch_tg, ref_ladder, integrator_c1, integrator_c2 and integrator_crep (.sch and .sym) beside this script.
 
-Edit the sizes here and rerun it, because the ten files are overwritten. Nets are joined by
+Edit the sizes here and rerun it, because the twelve files are overwritten. Nets are joined by
 labels, so the schematics carry no wires.
 """
 from pathlib import Path
@@ -148,6 +148,20 @@ def strongarm():
     s.write(HERE / "strongarm.sch")
 
 
+# TRANSMISSION GATE
+def switch_tg():
+    left = [("a", "inout"), ("b", "inout"), ("on", "in"), ("off", "in")]
+    right = [("vdd", "inout"), ("vss", "inout")]
+    symbol(HERE / "switch_tg.sym", "switch_tg", left, right)
+    s = Schematic()
+    ports(s, left + right)
+    s.text(-600, -560, "transmission gate of the chop and precharge switches", 0.35)
+    s.mos("n", "Mn", 0, 0, 0.5, 0.5, "a", "on", "b", "vss",
+          "L = 0.5 um keeps the off leakage two decades under the replica's 7 nA at ff_hot")
+    s.mos("p", "Mp", 200, 0, 1, 0.5, "a", "off", "b", "vdd", "pfet twice the nfet width for a flat on-resistance")
+    s.write(HERE / "switch_tg.sch")
+
+
 # REFERENCE LADDER
 SEGMENTS_PER_UNIT = 4
 SEGMENT_LENGTH = 300  # um at W = 0.35, 0.30 Mohm, so a unit is 1.2 Mohm
@@ -187,46 +201,31 @@ def ref_ladder():
     s.write(HERE / "ref_ladder.sch")
 
 
-# INTEGRATING CAPACITOR
 UNIT_SIDE = 11.03  # um, 0.25 pF at tt with the kit perimeter term and its 0.025 um edge bias
 
 
-def integrator_cap():
-    pins = [("a", "inout"), ("b", "inout")]
-    symbol(HERE / "integrator_cap.sym", "integrator_cap", pins[:1], pins[1:], "units=4")
-    s = Schematic()
-    ports(s, pins)
-    s.text(-600, -560, "floating capacitor of units x 0.25 pF, cap_mim_m3_1, two antiparallel halves", 0.35)
-    s.text(-600, -520, f"unit {UNIT_SIDE} x {UNIT_SIDE} um, 0.25 pF at tt with its perimeter term", 0.25)
-    s.text(-600, -490, "an odd count puts the extra unit in the half with its top plate (c0) on a", 0.25)
-    template = ("name={name}\nmodel=cap_mim_m3_1\nW=" + str(UNIT_SIDE) + "\nL=" + str(UNIT_SIDE) +
-                "\nMF=\"{mf}\"\nspiceprefix=X")
-    s.device("sky130_fd_pr/cap_mim_m3_1.sym", 0, 0, template.format(name="C1", mf="'floor((units+1)/2)'"),
-             {"c0": (0, -30), "c1": (0, 30)}, {"c0": "a", "c1": "b"})
-    s.device("sky130_fd_pr/cap_mim_m3_1.sym", 200, 0, template.format(name="C2", mf="'floor(units/2)'"),
-             {"c0": (0, -30), "c1": (0, 30)}, {"c0": "b", "c1": "a"})
-    s.write(HERE / "integrator_cap.sch")
-
-
 # DRAWN INTEGRATING CAPACITORS
-# plain counts, because LVS compares the flattened halves and never evaluates units
-HALVES = {"integrator_c1": 221, "integrator_c2": 107}
+# Plain counts, because LVS compares the flattened halves and never evaluates
+# an expression. Each entry is the half with its top plate on a, then on b.
+HALVES = {"integrator_c1": (221, 221), "integrator_c2": (107, 107), "integrator_crep": (84, 83)}
 
 
-def integrator_array(cell, half):
+def integrator_array(cell, halves):
     left = [("a", "inout")]
     right = [("b", "inout"), ("vss", "inout")]
     symbol(HERE / f"{cell}.sym", cell, left, right)
     s = Schematic()
     ports(s, left + right)
-    s.text(-600, -560, f"floating capacitor of {2 * half} x 0.25 pF, cap_mim_m3_1, two antiparallel halves of {half}", 0.35)
+    forward, reverse = halves
+    s.text(-600, -560, f"floating capacitor of {forward + reverse} x 0.25 pF, cap_mim_m3_1, "
+           f"antiparallel halves of {forward} and {reverse}", 0.35)
     s.text(-600, -520, f"unit {UNIT_SIDE} x {UNIT_SIDE} um, 0.25 pF at tt with its perimeter term", 0.25)
     s.text(-600, -490, "vss only holds the layout's dummy ring, whose units have both plates on vss", 0.25)
     template = ("name={name}\nmodel=cap_mim_m3_1\nW=" + str(UNIT_SIDE) + "\nL=" + str(UNIT_SIDE) +
-                "\nMF=" + str(half) + "\nspiceprefix=X")
-    s.device("sky130_fd_pr/cap_mim_m3_1.sym", 0, 0, template.format(name="C1"),
+                "\nMF={count}\nspiceprefix=X")
+    s.device("sky130_fd_pr/cap_mim_m3_1.sym", 0, 0, template.format(name="C1", count=forward),
              {"c0": (0, -30), "c1": (0, 30)}, {"c0": "a", "c1": "b"})
-    s.device("sky130_fd_pr/cap_mim_m3_1.sym", 200, 0, template.format(name="C2"),
+    s.device("sky130_fd_pr/cap_mim_m3_1.sym", 200, 0, template.format(name="C2", count=reverse),
              {"c0": (0, -30), "c1": (0, 30)}, {"c0": "b", "c1": "a"})
     s.write(HERE / f"{cell}.sch")
 
@@ -234,6 +233,6 @@ def integrator_array(cell, half):
 if __name__ == "__main__":
     strongarm()
     ref_ladder()
-    integrator_cap()
-    for cell, half in HALVES.items():
-        integrator_array(cell, half)
+    switch_tg()
+    for cell, halves in HALVES.items():
+        integrator_array(cell, halves)
