@@ -30,6 +30,20 @@ STOP = EN_AT + 245 * PERIOD
 # netlist given by signoff holds, so the log shows which core was simulated.
 PROBE_NET = "sp"
 
+# One instance of each drawn leaf in larkgm. Some leaves (switch_tg,
+# integrator_crep) have no inner net at all, so each is probed through a
+# wiring capacitor that only its extraction holds: ngspice fails on the
+# transient if the instance was simulated from its schematic.
+INSTANCES = {
+    "transconductor": "xdut.xcal.xreplica",
+    "cmfb": "xdut.xfilter.xcmfb1",
+    "bias": "xdut.xbias",
+    "ref_ladder": "xdut.xcal.xladder",
+    "integrator_crep": "xdut.xcal.xcrep",
+    "strongarm": "xdut.xcal.xcomparator",
+    "switch_tg": "xdut.xcal.xchop_in1",
+}
+
 BENCH = """\
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -103,6 +117,7 @@ meas tran level1 find v(code1) at={stop_read}
 meas tran level2 find v(code2) at={stop_read}
 meas tran level3 find v(code3) at={stop_read}
 meas tran level4 find v(code4) at={stop_read}
+{probes}
 set wr_singlescale
 set wr_vecnames
 wrdata {wave} decision rep_cm v(xdut.strobe)
@@ -120,6 +135,7 @@ xfilter inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd 0 filter
 {codes}
 {bench}
 .control
+{options}
 ac dec 40 1 10k
 set wr_singlescale
 set wr_vecnames
@@ -144,44 +160,98 @@ def core_netlist(netlist):
     raise MeasureError(f"lpf_core in {netlist} is neither the schematic nor the extraction")
 
 
-def main():
+def cell_body(text, cell):
+    """Lines of the one definition of CELL in a netlist, with the comment lines ahead of it."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist must define {cell} exactly once, not {len(starts)} times")
+    start = starts[0]
+    head = start
+    while head > 0 and lines[head - 1].startswith("*"):
+        head -= 1
+    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise MeasureError(f"{cell} has no .ends")
+    return lines[head:start], lines[start + 1:end]
+
+
+def extraction_probes(netlist):
+    """For each drawn leaf: the ngspice vector of a wiring capacitor of its extraction, or None."""
+    text = Path(netlist).read_text(errors="replace")
+    probes = {}
+    for cell, instance in INSTANCES.items():
+        comments, body = cell_body(text, cell)
+        if not any("extracted" in line.lower() for line in comments):
+            probes[cell] = None
+            continue
+        capacitor = next((line.split()[0] for line in body if line[:1] in "cC"), None)
+        if capacitor is None:
+            raise MeasureError(f"the extraction of {cell} holds no wiring capacitor to probe")
+        probes[cell] = f"@c.{instance}.{capacitor.lower()}[capacitance]"
+    return probes
+
+
+def environment():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
-        print(f"calibrate: {missing} is not set; run under signoff", file=sys.stderr)
-        return 1
+        raise MeasureError(f"{missing} is not set; run under signoff") from None
     library = ROOT / "build" / "cosim" / "cal_search.so"
     if not library.is_file():
-        print(f"calibrate: {library} is missing; run make cosim", file=sys.stderr)
-        return 1
+        raise MeasureError(f"{library} is missing; run make cosim")
+    return dict(header=header, netlist=netlist, root=ROOT, bench=BENCH), workdir, vdd, library
 
-    common = dict(header=header, netlist=netlist, root=ROOT, bench=BENCH)
+
+def calibrate(common, workdir, vdd, library):
+    """Run larkgm from en to done; return the core's kind, its probe, the figures, the code and the cell probes."""
+    kind = core_netlist(common["netlist"])
+    probe = f"xgm1_{PROBE_NET}" if kind == "extracted" else f"xgm1.{PROBE_NET}"
+    cells = extraction_probes(common["netlist"])
+    probes = "\n".join(f"let probe_{cell} = {vector}\necho \"probe_{cell} = $&probe_{cell}\""
+                       for cell, vector in cells.items() if vector)
+    text = run_deck(TRANSIENT.format(
+        probe=probe, library=library, half_vdd=vdd / 2, strobe_low=0.1 * vdd, half=PERIOD / 2 - 5e-9,
+        period=PERIOD, en_at=EN_AT, en_edge=EN_AT + 5e-9, stop=STOP, stop_read=STOP - PERIOD,
+        wave=workdir / "calibration.txt", probes=probes, **common), "transient", workdir)
+    names = ["t_en", "t_done", "rep_cm_strobe1", "core_probe"] + [f"rep_cm_min{index}" for index in range(1, 6)]
+    names += [f"margin{index}" for index in range(1, 6)] + [f"level{bit}" for bit in range(5)]
+    names += [f"probe_{cell}" for cell, vector in cells.items() if vector]
+    figures = read_results(text, names)
+    code = code_from_levels([figures[f"level{bit}"] for bit in range(5)], vdd)
+    return kind, probe, figures, code, cells
+
+
+def cutoff(common, workdir, vdd, code, name="cutoff", supply=None, temperature=None):
+    """Cutoff and passband gain of the filter held at CODE, at the corner or at another supply or temperature."""
+    supply = vdd if supply is None else supply
+    codes = "\n".join(f"vcode{bit} code{bit} 0 {supply if code >> bit & 1 else 0}" for bit in range(5))
+    bench = common["bench"].replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {supply}")
+    options = f"option temp={temperature}" if temperature is not None else ""
+    table = workdir / f"{name}.txt"
+    run_deck(AC.format(codes=codes, table=table, options=options, **dict(common, bench=bench)), name, workdir)
+    data = read_table(table, ["frequency", "gain_db"])
+    return cutoff_hz(data["frequency"], data["gain_db"]), data["gain_db"][0]
+
+
+def main():
     try:
-        kind = core_netlist(netlist)
-        probe = f"xgm1_{PROBE_NET}" if kind == "extracted" else f"xgm1.{PROBE_NET}"
-        text = run_deck(TRANSIENT.format(
-            probe=probe, library=library, half_vdd=vdd / 2, strobe_low=0.1 * vdd, half=PERIOD / 2 - 5e-9, period=PERIOD, en_at=EN_AT,
-            en_edge=EN_AT + 5e-9, stop=STOP, stop_read=STOP - PERIOD, wave=workdir / "calibration.txt",
-            **common), "transient", workdir)
-        names = ["t_en", "t_done", "rep_cm_strobe1", "core_probe"] + [f"rep_cm_min{index}" for index in range(1, 6)]
-        names += [f"margin{index}" for index in range(1, 6)] + [f"level{bit}" for bit in range(5)]
-        figures = read_results(text, names)
-        code = code_from_levels([figures[f"level{bit}"] for bit in range(5)], vdd)
-
-        codes = "\n".join(
-            f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
-        table = workdir / "cutoff.txt"
-        run_deck(AC.format(codes=codes, table=table, **common), "cutoff", workdir)
-        data = read_table(table, ["frequency", "gain_db"])
-        fc = cutoff_hz(data["frequency"], data["gain_db"])
+        common, workdir, vdd, library = environment()
+        kind, probe, figures, code, cells = calibrate(common, workdir, vdd, library)
+        fc, passband = cutoff(common, workdir, vdd, code)
     except MeasureError as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
 
     print(f"calibrate: lpf_core {kind}, v({probe}) = {figures['core_probe']:.4g} V at the end", file=sys.stderr)
+    for cell, vector in cells.items():
+        if vector:
+            print(f"calibrate: {cell} extracted, {vector} = {figures['probe_' + cell]:.4g} F", file=sys.stderr)
+        else:
+            print(f"calibrate: {cell} from its schematic", file=sys.stderr)
     margins = [abs(figures[f"margin{index}"]) for index in range(1, 6)]
     print(f"fc_hz = {fc:.5g}")
     print(f"cal_ms = {(figures['t_done'] - figures['t_en']) * 1e3:.5g}")
@@ -191,8 +261,12 @@ def main():
     print(f"rep_cm_min_v = {min(figures[f'rep_cm_min{index}'] for index in range(1, 6)):.4g}")
     print(f"rep_cm_strobe1_v = {figures['rep_cm_strobe1']:.4g}")
     print(f"margin_min_mv = {min(margins) * 1e3:.4g}")
-    print(f"passband_db = {data['gain_db'][0]:.4g}")
+    print(f"passband_db = {passband:.4g}")
     print(f"core_extracted = {1 if kind == 'extracted' else 0}")
+    # lpf_core holds both integrating capacitors
+    extracted = sum(1 for vector in cells.values() if vector) + (3 if kind == "extracted" else 0)
+    print(f"cells_extracted = {extracted}")
+    print(f"cells_schematic = {len(cells) + 3 - extracted}")
     return 0
 
 

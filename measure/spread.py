@@ -12,8 +12,8 @@ from measure.table import MeasureError
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
-def read_samples(folder, log="command.log"):
-    """Return (sample number, fc_hz, code) for every sample folder, in sample order."""
+def read_samples(folder, log="command.log", corner=None):
+    """Return (sample number, fc_hz, code) for every sample folder of CORNER (or of all), in sample order."""
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no such run folder")
@@ -21,6 +21,8 @@ def read_samples(folder, log="command.log"):
     for path in folder.iterdir():
         match = SAMPLE.search(path.name)
         if not match or not path.is_dir():
+            continue
+        if corner is not None and path.name[:match.start()] != corner:
             continue
         record = path / log
         if not record.is_file():
@@ -55,13 +57,16 @@ def main(argv=None):
     parser.add_argument("folder", help="the calibrate bench's folder under spec/, holding CORNER_sample_N runs")
     parser.add_argument("--target", type=float, default=150.0, help="cutoff the trim aims at, in Hz")
     parser.add_argument("--log", default="command.log", help="name of each run's figure log")
+    parser.add_argument("--corner", help="only the samples of this corner")
     args = parser.parse_args(argv)
     try:
-        samples = read_samples(args.folder, args.log)
+        samples = read_samples(args.folder, args.log, args.corner)
         result = spread([fc for _, fc, _ in samples], [code for _, _, code in samples], args.target)
     except MeasureError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1
+    if args.corner:
+        print(f"corner: {args.corner}")
     print(f"samples = {len(samples)}")
     print(f"fc_mean_hz = {result['mean']:.5g}")
     print(f"fc_sigma_hz = {result['sigma']:.4g}")

@@ -22,15 +22,36 @@ $(LAYOUT)/.done: layout/lpf_core.tcl $(LAYOUT_SOURCES)
 # EXTRACTED NETLISTS FOR SIMULATION
 # signoff extracts each finger as a device; the merged copies keep one device
 # of summed width for each group of parallel fingers, so calibrate stays short.
+# Series resistor segments stay as drawn: joining them saved 1.6 percent of a
+# calibrate run, and signoff refuses a netlist whose merged segments carry the
+# dropped contact heads as length (make merge-check).
 MERGED := $(BUILD)/extracted/merged
 extracted: $(MERGED)/.done
-$(MERGED)/.done: $(LAYOUT)/.done layout/merge_fingers.py
+$(MERGED)/.done: $(LAYOUT)/.done layout/merge_devices.py
 	signoff extract layout/extract.toml lpf_core transconductor >$(BUILD)/extract.log 2>&1 \
 		|| { tail -30 $(BUILD)/extract.log; echo "extraction failed"; exit 1; }
 	mkdir -p $(MERGED)
-	python3 layout/merge_fingers.py $(BUILD)/extracted/lpf_core.spice $(MERGED)/lpf_core.spice
-	python3 layout/merge_fingers.py $(BUILD)/extracted/transconductor.spice $(MERGED)/transconductor.spice
+	for cell in lpf_core transconductor; do \
+		python3 layout/merge_devices.py $(BUILD)/extracted/$$cell.spice $(MERGED)/$$cell.spice || exit 1; \
+	done
 	touch $@
+
+# MERGE CHECK
+# Gm at codes 0, 13 and 31 and alpha of the transconductor with its series
+# segments merged, against Magic's own extraction, at the three corners. The
+# degeneration resistor carries up to 0.28 V at a 300 mV input, so it is kept
+# as 20 merged segments of at most 14 mV each.
+.PHONY: merge-check
+MERGE_CHECK := $(BUILD)/merge_check
+merge-check: all
+	mkdir -p $(MERGE_CHECK)
+	python3 layout/merge_devices.py --series --chunk 'sp,sn=20' $(BUILD)/extracted/transconductor.spice \
+		$(MERGE_CHECK)/transconductor_series.spice
+	signoff sim benches/merge_check.toml alpha --corner tt,ss_cold,ff_hot -j 3 --out $(MERGE_CHECK)/merged
+	signoff sim benches/merge_check.toml alpha --corner tt,ss_cold,ff_hot -j 3 \
+		-D transconductor=$(BUILD)/extracted/transconductor.spice --out $(MERGE_CHECK)/unmerged
+	python3 -m measure.merge_check $(MERGE_CHECK)/merged/spec/alpha $(MERGE_CHECK)/unmerged/spec/alpha \
+		>$(MERGE_CHECK)/table.md; status=$$?; cat $(MERGE_CHECK)/table.md; exit $$status
 
 # the picture of the core in the datasheet, from the last layout build
 layout-png: $(LAYOUT)/.done

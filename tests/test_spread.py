@@ -88,3 +88,14 @@ def test_spread_command_with_one_sample_fails(tmp_path, capsys):
     write_run(tmp_path, "tt_sample_1", 150.0, 14)
     assert spread.main([str(tmp_path)]) == 1
     assert "two or more" in capsys.readouterr().err
+
+
+def test_read_samples_of_one_corner(tmp_path):
+    write_run(tmp_path, "tt_sample_1", 152.0, 14)
+    write_run(tmp_path, "tt_sample_2", 151.0, 14)
+    write_run(tmp_path, "ss_cold_sample_1", 149.0, 24)
+    write_run(tmp_path, "ss_cold_sample_2", 150.5, 23)
+    assert spread.read_samples(tmp_path, corner="ss_cold") == [(1, 149.0, 24), (2, 150.5, 23)]
+    assert spread.read_samples(tmp_path, corner="tt") == [(1, 152.0, 14), (2, 151.0, 14)]
+    with pytest.raises(spread.MeasureError):
+        spread.read_samples(tmp_path, corner="ff_hot")
