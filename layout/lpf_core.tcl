@@ -1262,7 +1262,7 @@ set root [pwd]
 file mkdir build/layout
 cd build/layout
 draw_transconductor $root/build/xschem/transconductor.spice
-foreach cell {integrator_c1 integrator_c2} {
+foreach cell {integrator_c1 integrator_c2 integrator_crep} {
     draw_capacitor_array $cell $root/build/xschem/$cell.spice
 }
 draw_core
@@ -1270,7 +1270,7 @@ draw_core
 # Magic 8.3 loses the RPM implant of res_high_po on every GDS write after the
 # first, so every cell is saved and read back before each write.
 writeall force
-foreach cell {lpf_core transconductor integrator_c1 integrator_c2} {
+foreach cell {lpf_core transconductor integrator_c1 integrator_c2 integrator_crep} {
     foreach name [cellname list allcells] {flush $name}
     load $cell
     gds write $cell

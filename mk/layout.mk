@@ -3,10 +3,10 @@
 # sizes in the leaf netlists, so a sizing change moves layout and schematic together.
 LAYOUT := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := lpf_core transconductor integrator_c1 integrator_c2
+LAYOUT_CELLS := lpf_core transconductor integrator_c1 integrator_c2 integrator_crep
 LAYOUT_GDS := $(patsubst %,$(LAYOUT)/%.gds,$(LAYOUT_CELLS))
 LAYOUT_SOURCES := $(BUILD)/xschem/transconductor.spice $(BUILD)/xschem/integrator_c1.spice \
-	$(BUILD)/xschem/integrator_c2.spice
+	$(BUILD)/xschem/integrator_c2.spice $(BUILD)/xschem/integrator_crep.spice
 
 .PHONY: layout extracted layout-png
 layout: $(LAYOUT)/.done

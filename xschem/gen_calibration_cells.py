@@ -163,8 +163,11 @@ def switch_tg():
 
 
 # REFERENCE LADDER
-SEGMENTS_PER_UNIT = 4
-SEGMENT_LENGTH = 300  # um at W = 0.35, 0.30 Mohm, so a unit is 1.2 Mohm
+# A segment is rcon (590 ohm for its two heads) plus 1112.41 ohm per um of body at tt,
+# so sixteen 74.6 um segments (1.3372 Mohm) stand for the four 300 um segments of the
+# first ladder (1.3373 Mohm) within 0.01 percent, and the layout is near square.
+SEGMENTS_PER_UNIT = 16
+SEGMENT_LENGTH = 74.6  # um at W = 0.35, 83.6 kohm with its heads, so a unit is 1.337 Mohm
 
 
 def ref_ladder():
@@ -173,15 +176,17 @@ def ref_ladder():
     symbol(HERE / "ref_ladder.sym", "ref_ladder", left, right)
     s = Schematic()
     ports(s, left + right)
-    s.text(-600, -560, "R, 2R, R ladder of equal 1.2 Mohm res_high_po units, 2R as two units in series", 0.35)
-    s.text(-600, -520, "each unit is four 300 um segments of W = 0.35 um, laid out as one interleaved serpentine", 0.25)
+    s.text(-600, -560, "R, 2R, R ladder of equal 1.337 Mohm res_high_po units, 2R as two units in series", 0.35)
+    s.text(-600, -520, f"each unit is {SEGMENTS_PER_UNIT} segments of {SEGMENT_LENGTH} um at W = 0.35 um; "
+           "layout/ref_ladder.tcl interdigitates R, 2R and R segment by segment", 0.25)
     s.text(-600, -490, "with a dummy segment at each end of the array (rdummy1, rdummy2, both ends on vss)", 0.25)
 
     # enable switch
     s.mos("n", "Mswitch", -100, 200, 4, 0.15, "bottom", "en", "vrefn", "vss",
-          "at vrefn the gate has 1.2 V of drive even at 1.62 V: about 0.3 kohm against 4.8 Mohm")
+          "at vrefn the gate has 1.2 V of drive even at 1.62 V: about 0.3 kohm against 5.3 Mohm")
     s.text(-300, 300, "en low opens the bottom, so the ladder rests at vrefp with no current", 0.2)
     s.text(-300, 330, "vdd is not used inside the cell and is kept for the common port order", 0.2)
+    s.text(-300, 360, "tapp and tapn carry no estimated wire load: the drawn ladder's extraction holds it", 0.2)
 
     # units: R from top to tapp, 2R from tapp to tapn, R from tapn to vrefn
     chain = ["vrefp"]
@@ -190,14 +195,13 @@ def ref_ladder():
         chain.append(taps.get(index, f"n{index}"))
     attributes = "name={name}\nW=0.35\nL=" + str(SEGMENT_LENGTH) + "\nmodel=res_high_po_0p35\nspiceprefix=X\nmult=1"
     for index in range(4 * SEGMENTS_PER_UNIT):
-        x = 200 + 100 * index
-        s.device("sky130_fd_pr/res_high_po_0p35.sym", x, -200, attributes.format(name=f"R{index + 1}"),
+        x = 200 + 100 * (index % 16)
+        y = -200 + 140 * (index // 16)
+        s.device("sky130_fd_pr/res_high_po_0p35.sym", x, y, attributes.format(name=f"R{index + 1}"),
                  RES_PINS, {"p": chain[index], "m": chain[index + 1], "b": "vss"})
-    for index, x in ((1, 100), (2, 200 + 100 * 4 * SEGMENTS_PER_UNIT)):
-        s.device("sky130_fd_pr/res_high_po_0p35.sym", x, 0, attributes.format(name=f"Rdummy{index}"),
+    for index, x in ((1, 100), (2, 1800)):
+        s.device("sky130_fd_pr/res_high_po_0p35.sym", x, -200, attributes.format(name=f"Rdummy{index}"),
                  RES_PINS, {"p": "vss", "m": "vss", "b": "vss"})
-    s.wire_cap("cwire_tapp", 600, 100, "tapp", "40f", "poly to substrate of two segments and the tap route, 40 fF")
-    s.wire_cap("cwire_tapn", 1000, 100, "tapn", "40f", "same as tapp")
     s.write(HERE / "ref_ladder.sch")
 
 
