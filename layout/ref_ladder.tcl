@@ -189,10 +189,10 @@ proc draw_ladder {netlist} {
     snap internal
 
     # INTERDIGITATION
-    # Each group of eight positions reads R 2R R 2R 2R R 2R R' (top R, 2R, foot R'),
-    # so every part has its centroid at the middle. The top R runs west to east,
-    # 2R back east to west and the foot R west to east again, so each tap joins
-    # neighbouring heads.
+    # Every group of eight positions holds the parts as A B C B B C B A (A the
+    # upper R, B the 2R, C the lower R), which puts each part's centroid at the
+    # middle of the array. A runs west to east, B back and C east again, so each
+    # tap joins neighbouring heads.
     set positions [expr {4 * $unit}]
     set slots {}
     for {set group 0} {$group < $unit / 2} {incr group} {
@@ -205,8 +205,7 @@ proc draw_ladder {netlist} {
     set place(1) [lreverse $place(1)]
 
     # RESISTOR ARRAY
-    # One strip per position, a dummy at each end. Strip k sits at
-    # (k - (n - 1) / 2) pitch from the centre of the kit's array.
+    # one strip per position and a dummy at each end, heads 2.16 um long
     set strips [expr {$positions + 2}]
     box values 0 0 0 0
     set array [magic::gencell_makecell sky130::sky130_fd_pr__$model w $width l $length nx $strips guard 0]
