@@ -22,7 +22,9 @@ UNIT_W, UNIT_L = 3, 16.5  # one 1.5 nA mirror unit, 50 um2 for leg flicker noise
 DIODE_UNITS = 100       # Gm of 74 nS at code 13 for C1 = 112 pF, C2 = 56 pF
 FIXED_UNITS = 31
 R_SEGMENTS, R_LENGTH = 200, 24.8  # 4.65 Mohm of 0.35 um res_high_po with its 200 heads, as drawn
-CMFB_R_SEGMENTS, CMFB_R_LENGTH = 6, 1500
+# 8.96 Mohm of 0.35 um res_high_po with its 98 heads, as drawn: the six 1500 um
+# segments it replaces within 0.01%, in the lengths that one serpentine finger draws
+CMFB_R_SEGMENTS, CMFB_R_LENGTH = 98, 90.93
 MILLER = 27             # side of each square MIM from an output to cmc, um (1.5 pF)
 
 
@@ -86,10 +88,6 @@ class Schematic:
     def mim(self, name, side, top, bottom):
         attributes = f"name={name}\nmodel=cap_mim_m3_1\nW={side}\nL={side}\nMF=1\nspiceprefix=X"
         self.place("sky130_fd_pr/cap_mim_m3_1.sym", attributes, TWO_PINS, {"p": top, "m": bottom})
-
-    def wire(self, net, value):
-        attributes = f"name=cwire_{net}\nm=1\nvalue={value}\nfootprint=1206\ndevice=\"parasitic\""
-        self.place("capa.sym", attributes, TWO_PINS, {"p": net, "m": "vss"})
 
     def write(self, path):
         path.write_text(HEADER + "K {}\nV {}\nS {}\nE {}\n" + "\n".join([GENERATED] + self.lines) + "\n")
@@ -209,9 +207,6 @@ def cmfb():
     sheet.note("degeneration keeps each pair linear past 150 mV and the loop transconductance low")
     sheet.resistor("RA", CMFB_R_LENGTH, CMFB_R_SEGMENTS, "ta1", "ta2", "vss")
     sheet.resistor("RB", CMFB_R_LENGTH, CMFB_R_SEGMENTS, "tb1", "tb2", "vss")
-    for net in ("ta1", "ta2", "tb1", "tb2"):
-        sheet.wire(net, "40f")
-    sheet.note("ta1 to tb2: tails and resistor ends, 40 fF each")
 
     sheet.at(0, -100)
     sheet.note("differential-difference pairs: outputs against vcm, long lvt devices for a wide range")
@@ -228,10 +223,6 @@ def cmfb():
     sheet.mos("n", "MMR", 0.5, 8, "mirror", "ref", "ns", "vss")
     sheet.mos("p", "MPD", 1, 10, "mirror", "mirror", "vdd", "vdd")
     sheet.mos("p", "MPO", 1, 10, "cmc", "mirror", "vdd", "vdd")
-
-    sheet.at(0, 500)
-    sheet.wire("cmc", "100f")
-    sheet.note("cmc: to the source gates of the node, 100 fF")
 
     sheet.at(0, 800)
     sheet.note("en low opens the nfet return and lifts cmc")
@@ -254,8 +245,6 @@ def bias():
     sheet.stack("p", "MB", 8, 60, "ibias", "ibias", "vdd", "vdd")
     sheet.note("series resistor keeps the pin apart from the pbias line that every cell shares")
     sheet.resistor("RS", 110, 1, "ibias", "pbias", "vss")
-    sheet.wire("pbias", "200f")
-    sheet.note("pbias: runs along the whole row, 200 fF")
 
     sheet.write(HERE / "bias.sch")
     symbol(HERE / "bias.sym", left, right)
