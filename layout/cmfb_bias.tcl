@@ -176,7 +176,7 @@ proc cb::mos {device w l nf x y strips gates {offset 0}} {
     foreach net $strips {
         set xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
         if {$net eq "="} {
-            # dummy finger: strips, gate and both bars joined over the channel
+            # dummy finger: both strips and its lower gate bar joined over the channel
             set xl [expr {$xs - $pitch}]
             rect metal1 [expr {$xl - 0.115}] [expr {$y - 0.2}] [expr {$xs + 0.115}] [expr {$y + 0.2}]
             rect metal1 [expr {$xs - $pitch / 2.0 - 0.1}] [expr {$bar - 0.1}] [expr {$xs - $pitch / 2.0 + 0.1}] $y
@@ -205,8 +205,8 @@ proc cb::mos {device w l nf x y strips gates {offset 0}} {
 
 # DRAW THE CMFB
 
-# A block of 98 segments of each resistor: dummy, RA's first half, RB, RA's
-# second half, dummy, so both resistors share one centre.
+# Segments first to last joined alternately at their far ends, starting from
+# the entry side. Returns the side where the last segment ends.
 proc cb::serpentine {first last entry y_top y_bottom xs} {
     upvar $xs x
     set side [expr {$entry eq "bottom" ? "top" : "bottom"}]
@@ -220,7 +220,6 @@ proc cb::serpentine {first last entry y_top y_bottom xs} {
             set side top
         }
     }
-    # the side where the last segment ends
     return $side
 }
 
@@ -232,7 +231,10 @@ proc draw_cmfb {netlist} {
     drc off
     snap internal
 
-    set width 176.0
+    set count [llength [cb::stack $devices RA]]
+    set tails [cb::stack $devices MTA1]
+    set tail_half [expr {[llength $tails] / 2.0 * ([cb::size $devices [lindex $tails 0] l] + 0.29)}]
+    set width [cb::g [expr {2.0 * max($tail_half + 6.0, (2 * $count + 2) * 0.415 + 6.0, 80.0)}]]
     set xm [expr {$width / 2.0}]
 
     # NFETS
@@ -368,7 +370,8 @@ proc draw_cmfb {netlist} {
     }
 
     # DEGENERATION RESISTORS
-    set count [llength [cb::stack $devices RA]]
+    # dummy, first half of RA, RB, second half of RA, dummy, so both
+    # resistors share one centre
     set lr [cb::size $devices RA1 l]
     if {[llength [cb::stack $devices RB]] != $count || [cb::size $devices RB1 l] != $lr} {error "RA and RB differ"}
     if {$count % 2} {error "RA needs an even count of segments, not $count"}
