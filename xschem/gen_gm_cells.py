@@ -22,9 +22,7 @@ UNIT_W, UNIT_L = 3, 16.5  # one 1.5 nA mirror unit, 50 um2 for leg flicker noise
 DIODE_UNITS = 100       # Gm of 74 nS at code 13 for C1 = 112 pF, C2 = 56 pF
 FIXED_UNITS = 31
 R_SEGMENTS, R_LENGTH = 200, 24.8  # 4.65 Mohm of 0.35 um res_high_po with its 200 heads, as drawn
-# 8.96 Mohm of 0.35 um res_high_po with its 98 heads, as drawn: the six 1500 um
-# segments it replaces within 0.01%, in the lengths that one serpentine finger draws
-CMFB_R_SEGMENTS, CMFB_R_LENGTH = 98, 90.93
+CMFB_R_SEGMENTS, CMFB_R_LENGTH = 98, 90.93  # 8.96 Mohm of 0.35 um res_high_po with its 98 heads, as drawn
 MILLER = 27             # side of each square MIM from an output to cmc, um (1.5 pF)
 
 
