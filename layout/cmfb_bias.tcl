@@ -234,7 +234,8 @@ proc draw_cmfb {netlist} {
     set count [llength [cb::stack $devices RA]]
     set tails [cb::stack $devices MTA1]
     set tail_half [expr {[llength $tails] / 2.0 * ([cb::size $devices [lindex $tails 0] l] + 0.29)}]
-    set width [cb::g [expr {2.0 * max($tail_half + 6.0, (2 * $count + 2) * 0.415 + 6.0, 80.0)}]]
+    set res_half [expr {(2 * $count + 1) * 0.415}]
+    set width [cb::g [expr {2.0 * max($tail_half + 6.0, $res_half + 6.0, 80.0)}]]
     set xm [expr {$width / 2.0}]
 
     # NFETS
@@ -303,7 +304,8 @@ proc draw_cmfb {netlist} {
             cb::rect metal1 [expr {$xm - 0.1}] [expr {$bar - 0.1}] [expr {$xm + 0.1}] $y
             cb::rect metal1 [expr {$xm - $half + 0.15}] [expr {$bar - 0.115}] [expr {$xv - 0.15}] [expr {$bar + 0.115}]
         } else {
-            set xd [expr {$xm - $half - 0.8 - 0.6 * $drain}]
+            # drains leave left of both the tails and the resistors' stubs
+            set xd [expr {$xm - max($half, $res_half) - 0.8 - 0.6 * $drain}]
             cb::rect metal1 [expr {$xd - 0.13}] [expr {$y - 0.16}] [expr {$xm - $half}] [expr {$y + 0.16}]
             cb::via1 $xd $y
             cb::stub $net $xd $y
