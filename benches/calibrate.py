@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.cutoff import cutoff_hz  # noqa: E402
+from measure.netlist_kind import cell_kind  # noqa: E402
 from measure.ngspice import run_deck  # noqa: E402
 from measure.results import code_from_levels, read_results  # noqa: E402
 from measure.table import MeasureError, read_table  # noqa: E402
@@ -162,20 +163,16 @@ def core_netlist(netlist):
     raise MeasureError(f"lpf_core in {netlist} is neither the schematic nor the extraction")
 
 
-def cell_body(text, cell):
-    """Lines of the one definition of CELL in a netlist, with the comment lines ahead of it."""
+def first_capacitor(text, cell):
+    """Name of the first capacitor in the one definition of CELL."""
     lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
-    if len(starts) != 1:
-        raise MeasureError(f"the netlist must define {cell} exactly once, not {len(starts)} times")
-    start = starts[0]
-    head = start
-    while head > 0 and lines[head - 1].startswith("*"):
-        head -= 1
-    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise MeasureError(f"{cell} has no .ends")
-    return lines[head:start], lines[start + 1:end]
+    start = next(index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell])
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        if line[:1] in "cC":
+            return line.split()[0].lower()
+    raise MeasureError(f"the extraction of {cell} holds no wiring capacitor to probe")
 
 
 def extraction_probes(netlist):
@@ -183,14 +180,10 @@ def extraction_probes(netlist):
     text = Path(netlist).read_text(errors="replace")
     probes = {}
     for cell, instance in INSTANCES.items():
-        comments, body = cell_body(text, cell)
-        if not any("extracted" in line.lower() for line in comments):
+        if cell_kind(text, cell) == "extracted":
+            probes[cell] = f"@c.{instance}.{first_capacitor(text, cell)}[capacitance]"
+        else:
             probes[cell] = None
-            continue
-        capacitor = next((line.split()[0] for line in body if line[:1] in "cC"), None)
-        if capacitor is None:
-            raise MeasureError(f"the extraction of {cell} holds no wiring capacitor to probe")
-        probes[cell] = f"@c.{instance}.{capacitor.lower()}[capacitance]"
     return probes
 
 

@@ -2,10 +2,13 @@
 """Merge the parallel fingers and the series resistor segments of a flat extracted netlist.
 
 A finger array extracts as one MOS per finger. Fingers that share gate, bulk,
-model and length and join the same two diffusion nets are written back as one
-device of summed width and summed junction areas and perimeters, so the
-simulator sees about as many devices as the schematic. Multipliers are never
-used, because copies made with m share one mismatch draw.
+model, width and length and join the same two diffusion nets are written back
+as one device of summed width, summed junction areas and perimeters and a
+finger count nf, so the simulator sees about as many devices as the schematic.
+The kit's models pick their bin and their narrow-width terms from the width of
+one finger, so a merged device without nf would carry another model: a 31
+finger nfet of 3 by 16.5 um gives 20 percent more current as one 93 um device.
+Multipliers are never used, because copies made with m share one mismatch draw.
 
 A serpentine of res_high_po extracts as one kit resistor per segment, each with
 its own contact head. A chain of segments whose inner nets join nothing else
@@ -22,7 +25,7 @@ import re
 import sys
 from pathlib import Path
 
-SUMMED = ("w", "ad", "as", "pd", "ps")
+SUMMED = ("w", "nf", "ad", "as", "pd", "ps")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -107,7 +110,9 @@ def merge_fingers(text):
             head, parameters = parse_device(line)
             name, drain, gate, source, bulk, model = head
             pair = tuple(sorted((drain, source)))
-            key = (model.lower(), gate, bulk, pair, number(parameters["l"]))
+            fingers = number(parameters.get("nf", "1"))
+            parameters["nf"] = f"{fingers:g}"
+            key = (model.lower(), gate, bulk, pair, number(parameters["l"]), number(parameters["w"]) / fingers)
             swapped = (drain, source) != pair
             if swapped:
                 parameters["ad"], parameters["as"] = parameters.get("as", "0"), parameters.get("ad", "0")

@@ -361,8 +361,8 @@ proc draw_ladder {netlist} {
 # BUILD
 
 set root [pwd]
-file mkdir build/layout
-cd build/layout
+file mkdir build/layout_ladder build/layout
+cd build/layout_ladder
 draw_ladder $root/build/xschem/ref_ladder.spice
 
 # Magic 8.3 loses the RPM implant of res_high_po on every GDS write after the
@@ -370,5 +370,5 @@ draw_ladder $root/build/xschem/ref_ladder.spice
 writeall force
 foreach name [cellname list allcells] {flush $name}
 load ref_ladder
-gds write ref_ladder
+gds write $root/build/layout/ref_ladder
 quit -noprompt

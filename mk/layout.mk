@@ -1,21 +1,33 @@
-# LAYOUT OF THE CORE
-# Magic draws the transconductor, both capacitor arrays and lpf_core from the
-# sizes in the leaf netlists, so a sizing change moves layout and schematic together.
+# LAYOUT
+# One Magic script draws each family of cells from the sizes in its leaf
+# netlists, so a sizing change moves layout and schematic together. Each
+# script works in its own folder and writes its GDS into build/layout.
 LAYOUT := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := lpf_core transconductor integrator_c1 integrator_c2 integrator_crep
-LAYOUT_GDS := $(patsubst %,$(LAYOUT)/%.gds,$(LAYOUT_CELLS))
-LAYOUT_SOURCES := $(BUILD)/xschem/transconductor.spice $(BUILD)/xschem/integrator_c1.spice \
-	$(BUILD)/xschem/integrator_c2.spice $(BUILD)/xschem/integrator_crep.spice
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+FAMILIES := core cmfb ladder strongarm
+FAMILY_SCRIPT_core := lpf_core
+FAMILY_SCRIPT_cmfb := cmfb_bias
+FAMILY_SCRIPT_ladder := ref_ladder
+FAMILY_SCRIPT_strongarm := strongarm
+FAMILY_CELLS_core := lpf_core transconductor integrator_c1 integrator_c2 integrator_crep
+FAMILY_CELLS_cmfb := cmfb bias
+FAMILY_CELLS_ladder := ref_ladder
+FAMILY_CELLS_strongarm := strongarm switch_tg
+DRAWN := $(foreach family,$(FAMILIES),$(FAMILY_CELLS_$(family)))
 
 .PHONY: layout extracted layout-png
 layout: $(LAYOUT)/.done
-$(LAYOUT)/.done: layout/lpf_core.tcl $(LAYOUT_SOURCES)
-	rm -rf $(LAYOUT)
+$(LAYOUT)/.done: $(patsubst %,$(LAYOUT)/.%.done,$(FAMILIES))
+	touch $@
+
+# Magic exits 0 when a Tcl error stops the script, so every GDS is checked.
+.SECONDEXPANSION:
+$(LAYOUT)/.%.done: layout/$$(FAMILY_SCRIPT_$$*).tcl $$(addprefix $(BUILD)/xschem/,$$(addsuffix .spice,$$(filter-out lpf_core,$$(FAMILY_CELLS_$$*))))
 	mkdir -p $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpf_core.tcl </dev/null >$(BUILD)/magic.log 2>&1 \
-		|| { tail -30 $(BUILD)/magic.log; echo "magic failed"; exit 1; }
-	@for cell in $(LAYOUT_CELLS); do test -s $(LAYOUT)/$$cell.gds || { tail -30 $(BUILD)/magic.log; \
+	rm -f $(patsubst %,$(LAYOUT)/%.gds,$(FAMILY_CELLS_$*))
+	$(MAGIC) $< </dev/null >$(BUILD)/magic_$*.log 2>&1 || { tail -30 $(BUILD)/magic_$*.log; echo "magic failed"; exit 1; }
+	@for cell in $(FAMILY_CELLS_$*); do test -s $(LAYOUT)/$$cell.gds || { tail -30 $(BUILD)/magic_$*.log; \
 		echo "no layout for $$cell"; exit 1; }; done
 	touch $@
 
@@ -28,10 +40,10 @@ $(LAYOUT)/.done: layout/lpf_core.tcl $(LAYOUT_SOURCES)
 MERGED := $(BUILD)/extracted/merged
 extracted: $(MERGED)/.done
 $(MERGED)/.done: $(LAYOUT)/.done layout/merge_devices.py
-	signoff extract layout/extract.toml lpf_core transconductor >$(BUILD)/extract.log 2>&1 \
+	signoff extract layout/extract.toml $(DRAWN) >$(BUILD)/extract.log 2>&1 \
 		|| { tail -30 $(BUILD)/extract.log; echo "extraction failed"; exit 1; }
 	mkdir -p $(MERGED)
-	for cell in lpf_core transconductor; do \
+	for cell in $(DRAWN); do \
 		python3 layout/merge_devices.py $(BUILD)/extracted/$$cell.spice $(MERGED)/$$cell.spice || exit 1; \
 	done
 	touch $@

@@ -36,8 +36,8 @@ def test_extracted_cells_are_probed_through_their_own_capacitor(tmp_path):
     assert probes["bias"] is None and probes["cmfb"] is None
 
 
-def test_a_cell_defined_twice_or_never_fails(tmp_path):
-    path = netlist(tmp_path, set())
+def test_a_cell_from_both_views_or_from_none_fails(tmp_path):
+    path = netlist(tmp_path, {"bias"})
     path.write_text(path.read_text() + SCHEMATIC.format(cell="bias"))
     with pytest.raises(MeasureError):
         calibrate.extraction_probes(path)

@@ -26,6 +26,7 @@ def test_fingers_become_one_device_of_summed_width():
     nodes, fields = merged["X0"]
     assert nodes == ["d", "g", "s", "b"]
     assert fields["w"] == pytest.approx(12)
+    assert fields["nf"] == 4
     assert fields["l"] == pytest.approx(16.5)
 
 
@@ -49,9 +50,18 @@ def test_other_lines_are_kept():
 
 
 def test_suffixed_widths_add_up():
-    text = (".subckt a d g s b\nX0 d g s b nfet w=3u l=1u\nX1 d g s b nfet w=1.5u l=1u\n.ends\n"
+    text = (".subckt a d g s b\nX0 d g s b nfet w=1.5u l=1u\nX1 d g s b nfet w=1.5u l=1u\n.ends\n"
             .replace("nfet", "sky130_fd_pr__nfet_01v8"))
-    assert devices(merge(text))["X0"][1]["w"] == pytest.approx(4.5e-6)
+    assert devices(merge(text))["X0"][1]["w"] == pytest.approx(3e-6)
+
+
+def test_fingers_of_another_width_stay_apart():
+    text = (".subckt a d g s b\nX0 d g s b nfet w=3 l=1\nX1 d g s b nfet w=1.5 l=1\nX2 d g s b nfet w=3 l=1 nf=2\n.ends\n"
+            .replace("nfet", "sky130_fd_pr__nfet_01v8"))
+    merged = devices(merge(text))
+    assert merged["X0"][1]["w"] == pytest.approx(3) and merged["X0"][1]["nf"] == 1
+    # two fingers of 1.5 um in X2 join the lone 1.5 um finger
+    assert merged["X1"][1]["w"] == pytest.approx(4.5) and merged["X1"][1]["nf"] == 3
 
 
 @pytest.mark.parametrize("text", [
