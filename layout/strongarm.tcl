@@ -335,7 +335,7 @@ proc sa::route {chan extra} {
     }
 }
 
-# 1 when two stubs of different nets overlap, as a final check
+# count of stubs that still clash once every device is down
 proc sa::clashes {} {
     variable stubs
     set count 0

@@ -114,7 +114,7 @@ def strongarm():
           "pfet_01v8 pair for inputs of 0.4 to 0.8 V at 1.62 V, 160 um2 for 0.46 mV (lvt would need 3.5x the area)")
     s.mos("p", "Min_n", 200, -260, 40, 4, "q", "inn", "tail", "vdd",
           "its gate area kicks about 0.24 pC of common mode into each input as strobe rises")
-    s.text(300, -380, "layout/strongarm.tcl draws the pair as a common-centroid checkerboard of W/4 units", 0.2)
+    s.text(300, -380, "the layout splits each input device into four W/4 units, in a common-centroid checkerboard", 0.2)
 
     # latch
     s.mos("p", "Mlatch_pp", 0, -120, 8, 2, "x", "y", "p", "vdd",
