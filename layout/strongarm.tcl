@@ -182,7 +182,8 @@ proc sa::mos {device w l xc yc up strips gate chan {rail_y ""}} {
 
 # CHANNELS
 # A channel is a list of tracks from the bottom up, each a list of the nets
-# that share it. The nets of a crossing pair get the same stub length.
+# that share it. The nets of a crossing pair get the same stub length, and a
+# common-mode track runs between them to keep their coupling low.
 
 proc sa::channel {chan y0 order pairs} {
     variable tracks
@@ -311,7 +312,7 @@ proc sa::route {chan extra} {
     }
     foreach {key x} $extra {dict lappend span $key $x}
 
-    # a net's second track is a neighbour of the same length for its pair
+    # every track of a net spans alike, as a shield of the same length
     dict for {name ys} [dict get $tracks $chan] {
         if {[llength $ys] < 2} continue
         set xs {}
@@ -391,14 +392,14 @@ proc draw_strongarm {netlist} {
     # each with its own channel above
     set ntop [expr {0.6 + 0.7 + $wn}]
     set c1 [expr {$ntop + 1.3}]
-    set c1_top [sa::channel c1 $c1 {{sn sp} {xb yb} strobe outn outp strobe strobe_b x y strobe_b {p q} tail} \
+    set c1_top [sa::channel c1 $c1 {{sn sp} {xb yb} strobe outn strobe outp strobe strobe_b x strobe_b y strobe_b {p q} tail} \
         {x y y x outp outn outn outp}]
     set ntap1 [expr {$c1_top + 0.9}]
     set pbottom [expr {$ntap1 + 0.6 + 0.9}]
     set ntap2 [expr {$pbottom + $wp + 0.8}]
     set row_a [expr {$ntap2 + 0.6 + 0.8 + $wu}]
     set c2 [expr {$row_a + 1.3}]
-    set order {tail inp p q inn tail}
+    set order {inp p tail q inn}
     set pairs {p q q p inp inn inn inp}
     set c2_top [sa::channel c2 $c2 $order $pairs]
     set ntap3 [expr {$c2_top + 0.9}]
@@ -418,7 +419,7 @@ proc draw_strongarm {netlist} {
     # Checkerboard of four units a device in two rows, A B A B over B A B A,
     # with a dummy at each end of each row: common centroid in both axes.
     set units {}
-    foreach {row strips_a strips_b} {a {p tail} {tail q} b {q tail} {tail p}} {
+    foreach {row strips_a strips_b} {a {p tail} {q tail} b {q tail} {p tail}} {
         set gate_a [expr {$row eq "a" ? "inp" : "inn"}]
         set gate_b [expr {$row eq "a" ? "inn" : "inp"}]
         lappend units [list $row [expr {-1.5 * $pitch}] $strips_a $gate_a]
@@ -468,7 +469,7 @@ proc draw_strongarm {netlist} {
         foreach y [dict get $sa::tracks c1 $name] {lappend extra $name/$y -$xj}
         set ys [dict get $sa::tracks c1 $name]
         foreach x [list -$xj $xj] {
-            sa::rect metal2 [expr {$x - 0.14}] [lindex $ys 0] [expr {$x + 0.14}] [lindex $ys 1]
+            sa::rect metal2 [expr {$x - 0.14}] [lindex $ys 0] [expr {$x + 0.14}] [lindex $ys end]
             foreach y $ys {sa::via2 $x $y}
         }
     }
