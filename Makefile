@@ -11,22 +11,24 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 all: netlists cosim model layout extracted
 
 help:
-	@echo "make all         leaf netlists, the co-simulation library, the Verilog-A model, the core layout and its merged extraction"
-	@echo "make layout      Magic draws lpf_core, transconductor and both capacitor arrays into build/layout"
-	@echo "make extracted   signoff extract of lpf_core and transconductor, parallel fingers merged"
+	@echo "make all         leaf netlists, the co-simulation library, the Verilog-A model, every layout and its merged extraction"
+	@echo "make layout      Magic draws every analog cell into build/layout, one script a family of cells"
+	@echo "make extracted   signoff extract of every drawn cell, parallel fingers merged"
+	@echo "make merge-check transconductor Gm and alpha with series segments merged, against Magic's own extraction"
 	@echo "make calibrate   whole-circuit calibration at tt (the main job)"
 	@echo "make test        measurement-script and search-logic tests"
 	@echo "make signoff     signoff run on each configuration in signoff/, as CI does"
 	@echo "make corners     whole-circuit calibration at the three corners, for the datasheet plots"
 	@echo "make comparator  StrongARM offset over 30 mismatch samples at the three corners (about 6 minutes)"
 	@echo "make crossings   shortest benches and calibrate at the four crossing corners"
-	@echo "make mismatch    calibrate at tt over 30 fixed-seed mismatch samples"
+	@echo "make mismatch    calibrate over 30 fixed-seed mismatch samples at CORNERS (default tt)"
+	@echo "make drift       calibrate at the three corners, then the held code's cutoff over temperature and supply"
 	@echo "make sweep       cutoff and passband gain at all 32 codes, model against transistors"
 	@echo "make ecg         10 s ECG-like record through the model"
 	@echo "make plots       datasheet plots from the last calibrate run at the three corners"
 	@echo "make noise-density  output noise density at the three corners"
 	@echo "make model-plots doc/code_sweep.png, doc/ecg.png and doc/noise.png from make sweep, ecg and noise-density"
-	@echo "make layout-png  doc/layout.png from the last layout build"
+	@echo "make layout-png  doc/layout.png and doc/layout_calibrator.png from the last layout build"
 	@echo "make clean       remove build/"
 
 # PYTHON

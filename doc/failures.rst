@@ -142,6 +142,65 @@ Extra capacitance across the integrating capacitors
    still reads C1 and C2 about 2.3 percent high, and the trim is centred on
    the extracted figures.
 
+Drawn cells around the core
+---------------------------
+
+Merged fingers read Gm up to 1.1 percent low
+   The extracted netlists had each group of parallel fingers written back as
+   one device of summed width. The kit's models take their bin and their
+   narrow-width terms from the width of one finger, so a 93 um device stood
+   for 31 fingers of 3 um with 20 percent more current, and the mirror ratios
+   moved. The transconductor's Gm read 0.39 percent (code 0) to 1.09 percent
+   (code 31) below Magic's own extraction at tt (alpha bench). The merged
+   device now keeps its finger count as nf, and the difference fell to
+   0.003 percent. Every extracted run before this change carried the error;
+   the trim hid most of it, because the replica is the same cell.
+
+Series merge refused by signoff
+   The degeneration resistor's 200 segments were merged into 20, each made
+   longer by the dropped contact heads so its resistance stays (Gm within
+   0.01 percent of Magic's extraction). signoff compares the summed length of
+   series resistors with the schematic's within 1 percent and refuses the
+   merged netlist, whose heads add 3.5 percent. A timed calibrate run showed
+   the merge saves only 1.6 percent of its time, so the signed-off netlists
+   keep every segment and ``make merge-check`` keeps the comparison.
+
+Calibrate time set by the step limit, not by the resistor segments
+   The calibrate transient ran with a 0.2 us step limit, which gave 48,000
+   time points in 7.5 ms. A 1 us limit gives 19,000 and halves the run at
+   ss_cold, and every decision margin moves by less than 2 uV.
+
+Minimum-area metal on small devices
+   The kit's single-finger nfet leaves a 0.29 x 0.23 um metal1 gate pad,
+   under the met1.6 minimum area, and a 0.5 um metal3 pad broke met3.6. The
+   pad is drawn 0.35 um tall and the metal3 pad 1.0 um long.
+
+Latch-up spacing in the CMFB and the StrongARM
+   Magic's LU.3 rule (p diffusion more than 15 um from an n-tap) failed on
+   the lowest tail row of the CMFB and between the StrongARM's two input
+   rows. The CMFB's lower n-tap now runs its full width, and a tap row sits
+   between the comparator's input rows.
+
+Device generator offsets
+   The kit's device generator centres its bounding box, so a device whose
+   gate contact is on one side sits off the cell origin (0.155 um for a
+   0.5/0.5 nfet), and the two devices of switch_tg overlapped. The script
+   reads each device's position in the generated cell before placing it.
+   Via centres on a 2.5 nm point rounded to a 0.08 um metal2 enclosure
+   (m2.5), so every via centre is snapped to the 5 nm grid.
+
+Magic exits 0 after a Tcl error
+   A layout script stopped by an error left no GDS and make went on. Every
+   layout rule now checks that each GDS of its family was written.
+
+Comparator offset raised by its wiring
+   The extracted StrongARM reads 0.96 mV sigma at tt over 30 samples
+   against 0.71 mV on the schematic, with p, q, x and y balanced within
+   0.2 percent. Removing the extracted capacitors of p and q alone (26 fF a
+   side) gives 0.85 mV, so the wiring raises the latch's share of the offset.
+   A common-mode track between the pair nets cut their coupling from 3.6 to
+   0.5 fF. The figure meets the 1 mV budget with little margin.
+
 Model
 -----
 

@@ -1,12 +1,38 @@
 #!/usr/bin/env python3
-"""Render a drawn cell's GDS to a small PNG with the kit's layer colours."""
+"""Render drawn cells' GDS to a small PNG with the kit's layer colours.
+
+With several GDS files, their top cells are placed in a row, bottoms aligned.
+"""
 import argparse
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+
+GAP_UM = 20.0
+
+
+def row(paths, target):
+    """Write the top cells of PATHS side by side into one GDS at TARGET."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("row")
+    x = 0.0
+    for path in paths:
+        if not Path(path).is_file():
+            raise SystemExit(f"render: no layout at {path}")
+        source = db.Layout()
+        source.read(str(path))
+        cell = layout.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), shift))
+        x += box.width() + GAP_UM
+    layout.write(str(target))
 
 
 def render(gds, png, cell, width):
@@ -33,12 +59,18 @@ def render(gds, png, cell, width):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
     parser.add_argument("png")
+    parser.add_argument("gds", nargs="+")
     parser.add_argument("--cell")
     parser.add_argument("--width", type=int, default=900)
     options = parser.parse_args(argv)
-    render(options.gds, options.png, options.cell, options.width)
+    if len(options.gds) == 1:
+        render(options.gds[0], options.png, options.cell, options.width)
+        return 0
+    with tempfile.TemporaryDirectory() as folder:
+        combined = Path(folder) / "row.gds"
+        row(options.gds, combined)
+        render(combined, options.png, "row", options.width)
     return 0
 
 

@@ -543,8 +543,8 @@ proc draw_switch_tg {netlist} {
 # BUILD
 
 set root [pwd]
-file mkdir build/layout
-cd build/layout
+file mkdir build/layout_strongarm build/layout
+cd build/layout_strongarm
 set clashes [draw_strongarm $root/build/xschem/strongarm.spice]
 draw_switch_tg $root/build/xschem/switch_tg.spice
 if {$clashes > 0} {
@@ -555,6 +555,6 @@ writeall force
 foreach cell {strongarm switch_tg} {
     foreach name [cellname list allcells] {flush $name}
     load $cell
-    gds write $cell
+    gds write $root/build/layout/$cell
 }
 quit -noprompt

@@ -65,6 +65,8 @@ merge-check: all
 	python3 -m measure.merge_check $(MERGE_CHECK)/merged/spec/alpha $(MERGE_CHECK)/unmerged/spec/alpha \
 		>$(MERGE_CHECK)/table.md; status=$$?; cat $(MERGE_CHECK)/table.md; exit $$status
 
-# the picture of the core in the datasheet, from the last layout build
+# the pictures of the core and of the cells around it in the datasheet, from the last layout build
+CALIBRATOR_CELLS := integrator_crep ref_ladder strongarm switch_tg cmfb bias
 layout-png: $(LAYOUT)/.done
-	$(PYTHON_EXE) layout/render.py $(LAYOUT)/lpf_core.gds doc/layout.png --cell lpf_core
+	$(PYTHON_EXE) layout/render.py doc/layout.png $(LAYOUT)/lpf_core.gds --cell lpf_core --width 1200
+	$(PYTHON_EXE) layout/render.py doc/layout_calibrator.png --width 1200 $(patsubst %,$(LAYOUT)/%.gds,$(CALIBRATOR_CELLS))

@@ -26,12 +26,12 @@ xchop_out3 rop capb chop chopn vdd vss switch_tg
 xchop_out4 ron capa chop chopn vdd vss switch_tg
 
 * INTEGRATING CAPACITOR
-* 167 units (41.75 pF), set from calibrate runs on the extracted core at the corners and
-* crossings so that the trim rounds to the nearest code. The chop reverses the
-* replica's Miller capacitors, so they add nothing here. The transconductor's mirror
-* pole (about 8 us) costs the replica charge at the chop and raises the filter's Q,
-* which alone calls for 40.5 pF on the schematic, and the extracted C1, C2 and their
-* wiring read about 2.7 percent above the schematic's values.
+* 163 units (40.75 pF drawn), set from calibrate runs at the three corners with
+* every analog cell extracted, so that the trim rounds to the nearest code. The
+* chop reverses the replica's Miller capacitors, so they add nothing here. The
+* transconductor's mirror pole (about 8 us) costs the replica charge at the chop
+* and raises the filter's Q, which alone calls for 40.5 pF on the schematic. The
+* extracted C_rep reads 2.3 percent above its drawn value, as C1 and C2 do.
 xcrep capa capb vss integrator_crep
 
 * PRECHARGE TO -VREF
