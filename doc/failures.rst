@@ -193,13 +193,17 @@ Magic exits 0 after a Tcl error
    A layout script stopped by an error left no GDS and make went on. Every
    layout rule now checks that each GDS of its family was written.
 
-Comparator offset raised by its wiring
-   The extracted StrongARM reads 0.96 mV sigma at tt over 30 samples
-   against 0.71 mV on the schematic, with p, q, x and y balanced within
-   0.2 percent. Removing the extracted capacitors of p and q alone (26 fF a
-   side) gives 0.85 mV, so the wiring raises the latch's share of the offset.
-   A common-mode track between the pair nets cut their coupling from 3.6 to
-   0.5 fF. The figure meets the 1 mV budget with little margin.
+Comparator offset of 1.18 mV sigma once drawn
+   The extracted StrongARM read 1.18 mV sigma at tt over 30 samples
+   (lpf_core configuration) against 0.71 mV on the schematic and the 1 mV
+   budget, with p, q, x and y balanced within 0.2 percent. Removing the
+   extracted capacitors of p and q alone (26 fF a side) lowered an earlier
+   draw from 0.96 to 0.85 mV, so the wiring raises the latch's share of the
+   offset. A common-mode track between the pair nets had already cut their
+   coupling from 3.6 to 0.5 fF. Two larger input pairs were tried with the
+   same 30 seeds: W 80 um, L 4 um gave 0.73 mV, and W 40 um, L 8 um gave
+   0.61 mV, because its higher gm/I lifts the gain ahead of the latch. The
+   pair is now 40 by 8 um.
 
 Model
 -----

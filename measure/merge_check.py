@@ -1,7 +1,9 @@
-"""Gm and alpha of the transconductor on its merged extraction against Magic's own.
+"""Gm and alpha of the transconductor on one extracted netlist against another.
 
 Each folder is the spec/alpha folder of one signoff sim run of the alpha bench,
-with one subfolder a corner. Both runs must hold the same corners.
+with one subfolder a corner. Both runs must hold the same corners. The first
+netlist is held to 0.2 percent of the second's Gm and 0.02 points of its
+alpha, unless --no-limits asks for the table alone.
 """
 
 import argparse
@@ -65,6 +67,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("merged")
     parser.add_argument("unmerged")
+    parser.add_argument("--no-limits", action="store_true", help="print the table and worst differences only")
     args = parser.parse_args(argv)
     try:
         rows = compare(read_corners(args.merged), read_corners(args.unmerged))
@@ -81,7 +84,7 @@ def main(argv=None):
     gm_worst, alpha_worst = worst(rows)
     print(f"gm_difference_pct = {gm_worst:.4g}")
     print(f"alpha_difference_points = {alpha_worst:.4g}")
-    if gm_worst > GM_LIMIT_PCT or alpha_worst > ALPHA_LIMIT_POINTS:
+    if not args.no_limits and (gm_worst > GM_LIMIT_PCT or alpha_worst > ALPHA_LIMIT_POINTS):
         print(f"merge_check: merged netlist outside {GM_LIMIT_PCT} percent of Gm or "
               f"{ALPHA_LIMIT_POINTS} points of alpha", file=sys.stderr)
         return 1

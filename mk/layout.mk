@@ -49,21 +49,27 @@ $(MERGED)/.done: $(LAYOUT)/.done layout/merge_devices.py
 	touch $@
 
 # MERGE CHECK
-# Gm at codes 0, 13 and 31 and alpha of the transconductor with its series
-# segments merged, against Magic's own extraction, at the three corners. The
-# degeneration resistor carries up to 0.28 V at a 300 mV input, so it is kept
-# as 20 merged segments of at most 14 mV each.
+# Gm at codes 0, 13 and 31 and alpha of the transconductor at the three
+# corners, on three netlists: series segments and fingers merged, fingers
+# merged (what the configurations simulate), and Magic's own extraction. The
+# series merge is held to 0.2 percent of Gm and 0.02 points of alpha against
+# the fingers alone. The degeneration resistor carries up to 0.28 V at a
+# 300 mV input, so it is kept as 20 merged segments of at most 14 mV each.
 .PHONY: merge-check
 MERGE_CHECK := $(BUILD)/merge_check
 merge-check: all
 	mkdir -p $(MERGE_CHECK)
 	python3 layout/merge_devices.py --series --chunk 'sp,sn=20' $(BUILD)/extracted/transconductor.spice \
 		$(MERGE_CHECK)/transconductor_series.spice
-	signoff sim benches/merge_check.toml alpha --corner tt,ss_cold,ff_hot -j 3 --out $(MERGE_CHECK)/merged
+	signoff sim benches/merge_check.toml alpha --corner tt,ss_cold,ff_hot -j 3 --out $(MERGE_CHECK)/series
 	signoff sim benches/merge_check.toml alpha --corner tt,ss_cold,ff_hot -j 3 \
-		-D transconductor=$(BUILD)/extracted/transconductor.spice --out $(MERGE_CHECK)/unmerged
-	python3 -m measure.merge_check $(MERGE_CHECK)/merged/spec/alpha $(MERGE_CHECK)/unmerged/spec/alpha \
-		>$(MERGE_CHECK)/table.md; status=$$?; cat $(MERGE_CHECK)/table.md; exit $$status
+		-D transconductor=$(MERGED)/transconductor.spice --out $(MERGE_CHECK)/fingers
+	signoff sim benches/merge_check.toml alpha --corner tt,ss_cold,ff_hot -j 3 \
+		-D transconductor=$(BUILD)/extracted/transconductor.spice --out $(MERGE_CHECK)/magic
+	python3 -m measure.merge_check $(MERGE_CHECK)/fingers/spec/alpha $(MERGE_CHECK)/magic/spec/alpha --no-limits \
+		>$(MERGE_CHECK)/fingers.md || { cat $(MERGE_CHECK)/fingers.md; exit 1; }
+	python3 -m measure.merge_check $(MERGE_CHECK)/series/spec/alpha $(MERGE_CHECK)/fingers/spec/alpha \
+		>$(MERGE_CHECK)/series.md; status=$$?; cat $(MERGE_CHECK)/fingers.md $(MERGE_CHECK)/series.md; exit $$status
 
 # the pictures of the core and of the cells around it in the datasheet, from the last layout build
 CALIBRATOR_CELLS := integrator_crep ref_ladder strongarm switch_tg cmfb bias

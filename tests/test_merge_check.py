@@ -47,6 +47,7 @@ def test_out_of_limit_fails_and_within_passes(tmp_path, capsys):
     assert main([str(near), str(unmerged)]) == 0
     assert "gm_difference_pct = 0.09615" in capsys.readouterr().out
     assert main([str(far), str(unmerged)]) == 1
+    assert main([str(far), str(unmerged), "--no-limits"]) == 0
 
 
 def test_missing_garbled_or_unequal_runs_fail(tmp_path):

@@ -110,10 +110,10 @@ def strongarm():
     # tail and input pair
     s.mos("p", "Mtail", 100, -400, 16, 1, "tail", "strobe_b", "vdd", "vdd",
           "W/L above the pair so the pair sets the current")
-    s.mos("p", "Min_p", 0, -260, 40, 4, "p", "inp", "tail", "vdd",
-          "pfet_01v8 pair for inputs of 0.4 to 0.8 V at 1.62 V, 160 um2 for 0.46 mV (lvt would need 3.5x the area)")
-    s.mos("p", "Min_n", 200, -260, 40, 4, "q", "inn", "tail", "vdd",
-          "its gate area kicks about 0.24 pC of common mode into each input as strobe rises")
+    s.mos("p", "Min_p", 0, -260, 40, 8, "p", "inp", "tail", "vdd",
+          "pfet_01v8 pair for inputs of 0.4 to 0.8 V at 1.62 V, 320 um2 for 0.33 mV (lvt would need 3.5x the area)")
+    s.mos("p", "Min_n", 200, -260, 40, 8, "q", "inn", "tail", "vdd",
+          "L of 8 um rather than W of 80 um: the higher gm/I lifts the gain ahead of the latch, whose offset the wiring on p, q, x and y raises")
     s.text(300, -380, "the layout splits each input device into four W/4 units, in a common-centroid checkerboard", 0.2)
 
     # latch
