@@ -9,15 +9,15 @@ transconductor integrates a reference onto a scaled MIM capacitor for 36
 clock cycles, a StrongARM comparator reads the result, and a 5-bit
 successive-approximation search sets the code of every transconductor.
 
-The core (the four transconductors, C1 and C2) is drawn in Magic and every
-filter figure below is simulated on its extraction (capacitance only, with
-parallel fingers merged into one device). The calibrator's replica
-transconductor is the same drawn cell, extracted. The CMFBs, the bias cell,
-the rest of the calibrator and the logic's drivers are schematics with
-estimated wire loads. A Verilog-A model of the transconductor, whose
-parameters come from transistor runs at the same corner, carries the long
-records (all 32 codes, THD, an ECG-like record). Each table names the run
-that made its figures and whether they come from the model or the
+Every analog cell is drawn in Magic: the core (the four transconductors, C1
+and C2), the CMFBs, the bias cell and the calibrator's ladder, switches,
+C_rep and comparator. Every transistor figure below is simulated on the
+extractions (capacitance only, parallel fingers merged into one device that
+keeps its finger count), and only the search logic and the kit's buffers
+around it are not drawn here. A Verilog-A model of the transconductor,
+whose parameters come from transistor runs at the same corner, carries the
+long records (all 32 codes, THD, an ECG-like record). Each table names the
+run that made its figures and whether they come from the model or the
 transistors. The runs were made on the design of the commit that carries
 this file, and CI runs the same benches at the three corners through
 ``signoff run``.
@@ -717,19 +717,70 @@ figures of the bias fault are from runs on a patched copy outside CI
 Simulation time
 ---------------
 
-The benches simulate signoff's extraction with the parallel fingers merged
-(layout/merge_fingers.py, ``make extracted``): 3549 extracted devices of
-lpf_core become 335 MOS, 816 resistor segments and the MIM units. One
-calibrate run at ss_cold on the extracted core took 11.0 minutes on one
-core (``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``),
-against 7.1 minutes at tt on the schematic, within the 15 minutes planned.
-While CI runs every other bench and the drawn core's checks beside it, a
-calibrate run takes 15 to 20 minutes (``.ci/run`` of commits e94c70b,
-dec909b and 02b81e3 on a clean clone with an empty HOME, 27.1, 27.5 and
-22.5 minutes in all), so the bench may take 30 minutes, the
-most that signoff allows. The model and thd
-benches take about 3 minutes a corner, most of it the transconductor's
-sweep over 32 codes.
+The benches simulate signoff's extractions with the parallel fingers of each
+device merged into one device of summed width that keeps its finger count
+as nf (layout/merge_devices.py, ``make extracted``). The kit's models pick
+their bin and narrow-width terms from the width of one finger, so without nf
+a merged device carried another model.
+
+We timed calibrate before leaning on any speed-up. At ss_cold, with lpf_core
+and the transconductor extracted and the other cells schematic, one run took
+12.0 minutes on one core, and 11.8 minutes with the degeneration resistor's
+200 segments merged into 20. Most of the time went to the 48,000 time points
+that the transient's 0.2 us step limit set in 7.5 ms. A 1 us limit gives
+19,000 points and moves every decision margin by less than 2 uV (the same
+deck run again outside signoff with the new limit), so the bench now uses
+it. With every analog cell
+extracted, one calibrate run at ss_cold took 6.9 minutes alone on one core,
+and signoff's netlist checks ahead of it another 1.2 minutes
+(``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``, with
+signoff's DRC of the drawn cells on two other cores for its first four
+minutes). That run was made before the comparator's pair went to an L of
+8 um and C_rep to 163 units.
+
+Merge check
+~~~~~~~~~~~
+
+``make merge-check`` runs the alpha bench at the three corners on three
+netlists of the transconductor: series resistor segments and fingers merged,
+fingers merged alone (what the configurations simulate), and Magic's own
+extraction. The series merge keeps the degeneration resistor as 20 merged
+segments, so each carries at most 14 mV at a 300 mV input, and makes each
+one longer by the contact heads and body ends that it replaces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gm at codes 0, 13, 31 and alpha (make merge-check)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Series merged against fingers merged, Gm (%)
+     - +0.003, +0.003, +0.004
+     - +0.029, +0.029, +0.029
+     - -0.015, -0.015, -0.015
+   * - Series merged against fingers merged, alpha (points)
+     - 0.0000
+     - +0.0004
+     - -0.0003
+   * - Fingers merged against Magic's own, Gm (%)
+     - +0.005, +0.005, +0.004
+     - -0.320, -0.509, -0.528
+     - +0.312, +0.468, +0.483
+   * - Fingers merged against Magic's own, alpha (points)
+     - -0.0005
+     - +0.0007
+     - -0.0004
+
+The series merge is well within 0.2 percent of Gm and 0.02 points of alpha.
+The configurations still simulate every segment, because signoff matches a
+netlist that it is given against the schematic by the summed length of
+series resistors, within 1 percent, and the added head lengths put the
+degeneration resistor 3.5 percent long. The merge would save 1.6 percent of
+a calibrate run. The fingers keep 0.5 percent of Gm at ss_cold and ff_hot
+against Magic's own extraction, because the kit scales its corner threshold
+shift by the whole device's width, which only a multiplier would keep. The
+replica is the same cell, so the trim takes this out of the cutoff.
 
 Open items
 ----------

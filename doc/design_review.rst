@@ -153,15 +153,16 @@ table keeps each finding, what was done about it and the run that covers it.
        moves schematic and layout together.
      - faults check of signoff/larkgm.toml (CI). The second circuit
        fault halves the bias diode's length in the generator of the bias
-       cell, which stays schematic, so it reaches every bench that holds
-       the cell.
+       cell, whose layout reads the same netlist (R28).
    * - R17
      - calibrate included the schematic lpf_core after the extraction, so
        the include order would decide which core ran.
      - high
      - No deck includes lpf_core's schematic. It comes only from the
        netlist that signoff gives, and calibrate probes the net xgm1_sp,
-       which only the flat extraction has, and prints core_extracted.
+       which only the flat extraction has, and prints core_extracted. With
+       every cell drawn, it also probes a wiring capacitor of each drawn
+       leaf (R20).
      - calibrate's log at every corner (CI).
    * - R18
      - The cmfb bench could not break its loops inside a flat extraction.
@@ -175,10 +176,87 @@ table keeps each finding, what was done about it and the run that covers it.
        time-out.
      - medium
      - The benches simulate the project's own copy of the extraction with
-       parallel fingers merged into one device of summed width (no m).
+       parallel fingers merged into one device of summed width (no m),
+       which keeps the finger count as nf (R26).
      - the timed calibrate run at ss_cold and CI's duration, in the
        datasheet.
 
+   * - R20
+     - The two 'tool:' rows of the drawn core were blamed on signoff,
+       although their benches held the undrawn CMFB and bias cells.
+     - medium
+     - Every analog leaf is drawn (cmfb, bias, strongarm, switch_tg,
+       ref_ladder and C_rep), so signoff judges both rows on extractions.
+       calibrate probes a wiring capacitor that only the extraction of each
+       drawn leaf holds and prints cells_extracted.
+     - signoff run of signoff/lpf_core.toml, SIGNOFF PASS (CI);
+       calibrate's log, cells_extracted = 10 at every corner (CI).
+   * - R21
+     - Calibrate was CI's long pole, thought to be set by the 816 series
+       resistor segments of the extracted core.
+     - medium
+     - Timed first. Merging the degeneration resistor's segments saved
+       1.6 percent of a run at ss_cold (11.8 against 12.0 minutes). The
+       transient's 0.2 us step limit set 48,000 time points, and a 1 us
+       limit halves the run with every decision margin within 2 uV.
+     - calibrate at ss_cold with every analog cell extracted, alone on one
+       core: 6.9 minutes for the bench, 8.1 minutes with signoff's netlist
+       checks ahead of it (datasheet, Simulation time).
+   * - R22
+     - The trimmed cutoff drifts with temperature and supply after
+       calibration, and nothing said how far.
+     - medium
+     - Measured: ``make drift`` trims at each corner, holds the code and
+       takes the cutoff at 0, 27 and 70 C and at 1.62 and 1.98 V.
+     - make drift, table in the datasheet (Drift after calibration).
+   * - R23
+     - The last decision at ss_cold rested on a 0.39 mV margin against a
+       comparator offset sigma of 0.65 mV, and mismatch ran at tt only.
+     - medium
+     - Measured: ``make mismatch CORNERS=ss_cold`` over 30 samples with
+       every analog cell extracted.
+     - make mismatch CORNERS=ss_cold, table in the datasheet.
+   * - R24
+     - EEG calibration with half of Vs aims at four times the EEG Gm.
+     - high
+     - Carried by the EEG mode, which is not built yet.
+     - open until the EEG mode lands.
+   * - R25
+     - A second mode would not fit CI, and a third configuration would
+       put 10 jobs on 8 cores.
+     - medium
+     - calibrate halved (R21); .ci/run caps the configurations at 8 jobs
+       together.
+     - CI's duration on a clean clone, in the datasheet.
+   * - R26
+     - Merging the degeneration resistor's segments into one drops 199
+       contact heads, 2.1 percent of R, and widens the voltage across each
+       device.
+     - medium
+     - layout/merge_devices.py merges a series chain in chunks (20 for the
+       degeneration resistor, 14 mV each at a 300 mV input) and adds the
+       dropped heads back as length. signoff refuses such a netlist, whose
+       summed length is 3.5 percent above the schematic's, so the
+       signed-off netlists keep every segment (R21 shows the cost is
+       small). The same check found that merged fingers need their count
+       as nf.
+     - make merge-check at the three corners, table in the datasheet.
+   * - R27
+     - A CMFB row in the core's configuration could not run, because the
+       cmfb bench holds the calibrator's cells.
+     - medium
+     - signoff/lpf_core.toml lists every drawn analog cell and holds the
+       project's rows on the CMFB loops and the comparator offset.
+     - signoff run of signoff/lpf_core.toml, SIGNOFF PASS (CI).
+   * - R28
+     - The half-bias-diode fault built only the netlists, so it would not
+       reach the drawn bias cell.
+     - medium
+     - The fault builds with ``make all``, and the bias layout reads its
+       sizes from the netlist.
+     - faults check of signoff/larkgm.toml, caught by spec:alpha (CI).
+
 The move past 84/42 pF, with the larger mirror units, is R14.
 R11 to R19 come from a second review of the first whole circuit and of the
-plan for the drawn core.
+plan for the drawn core, and R20 to R28 from a review of the first
+signed-off landing and of the plan beyond the specification.

@@ -153,8 +153,11 @@ Merged fingers read Gm up to 1.1 percent low
    moved. The transconductor's Gm read 0.39 percent (code 0) to 1.09 percent
    (code 31) below Magic's own extraction at tt (alpha bench). The merged
    device now keeps its finger count as nf, and the difference fell to
-   0.003 percent. Every extracted run before this change carried the error;
-   the trim hid most of it, because the replica is the same cell.
+   0.005 percent at tt. At ss_cold and ff_hot 0.5 percent stays, because the
+   kit scales its corner threshold shift by the whole device's width, which
+   only a multiplier could keep (``make merge-check``). Every extracted run
+   before this change carried the error; the trim hid most of it, because
+   the replica is the same cell.
 
 Series merge refused by signoff
    The degeneration resistor's 200 segments were merged into 20, each made

@@ -1,4 +1,7 @@
+source [file join [pwd] layout shapes.tcl]
+
 namespace eval cb {
+    namespace import ::shape::*
     variable cells {}
     variable stubs {}
     variable tracks {}
@@ -6,45 +9,6 @@ namespace eval cb {
 }
 
 # GEOMETRY
-
-proc cb::g {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc cb::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-
-proc cb::via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc cb::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc cb::tap {kind x1 y1 x2 y2} {
-    if {$kind eq "p"} {
-        set diff psubdiff
-        set cont psubdiffcont
-    } else {
-        set diff nsubdiff
-        set cont nsubdiffcont
-    }
-    rect $diff $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    set ym [expr {($y1 + $y2) / 2.0}]
-    rect $cont [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]
-    rect viali [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]
-}
 
 proc cb::pin {net layer x y} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um

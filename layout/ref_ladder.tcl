@@ -1,50 +1,14 @@
 # REFERENCE LADDER
 
+source [file join [pwd] layout shapes.tcl]
+
 namespace eval ladder {
+    namespace import ::shape::*
     variable track_pitch 0.7   ;# met3 tracks of the end channels
     variable clearance 2.5     ;# resistor poly to diffusion of the switch and the ring
 }
 
 # GEOMETRY HELPERS
-
-proc ladder::um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc ladder::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    paint $layer
-}
-
-proc ladder::via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc ladder::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# substrate tap strip with its contact row along the middle
-proc ladder::tap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        set contact [list [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]]
-    } else {
-        set xm [expr {($x1 + $x2) / 2.0}]
-        set contact [list [expr {$xm - 0.085}] [expr {$y1 + 0.2}] [expr {$xm + 0.085}] [expr {$y2 - 0.2}]]
-    }
-    rect psubdiffcont {*}$contact
-    rect viali {*}$contact
-}
 
 proc ladder::pin {net index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -54,7 +18,7 @@ proc ladder::pin {net index layer x1 y1 x2 y2} {
 
 proc ladder::place {cell x y} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x]um [um $y]um
+    getcell $cell child 0 0 parent [g $x]um [g $y]um
 }
 
 # NETLIST
@@ -310,10 +274,10 @@ proc draw_ladder {netlist} {
     set ring_west [expr {$west_edge + 1.0}]
     set ring_east [expr {$east_edge - 1.0}]
     set wide 0.6
-    ladder::tap $west_edge $ring_bottom $ring_west $ring_top
-    ladder::tap $ring_east $ring_bottom $east_edge $ring_top
-    ladder::tap $west_edge [expr {$ring_bottom - $wide}] $east_edge $ring_bottom
-    ladder::tap $west_edge $ring_top $east_edge [expr {$ring_top + $wide}]
+    ladder::tap p $west_edge $ring_bottom $ring_west $ring_top
+    ladder::tap p $ring_east $ring_bottom $east_edge $ring_top
+    ladder::tap p $west_edge [expr {$ring_bottom - $wide}] $east_edge $ring_bottom
+    ladder::tap p $west_edge $ring_top $east_edge [expr {$ring_top + $wide}]
 
     # dummies strapped to the ring at both ends
     foreach k [list 0 [expr {$strips - 1}]] {
@@ -354,7 +318,7 @@ proc draw_ladder {netlist} {
     set ring_height [expr {$ring_top + $wide - $ring_bottom + $wide}]
     puts "ref_ladder: [llength $parts] parts of $unit, $unit, [expr {2 * $unit}] segments at L = $length,\
         $tracks_top top and $tracks_bottom bottom tracks,\
-        [ladder::um [expr {$east_edge - $west_edge}]] x [ladder::um $ring_height] um"
+        [ladder::g [expr {$east_edge - $west_edge}]] x [ladder::g $ring_height] um"
     save ref_ladder
 }
 
