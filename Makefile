@@ -19,7 +19,7 @@ help:
 	@echo "make test        measurement-script and search-logic tests"
 	@echo "make signoff     signoff run on each configuration in signoff/, as CI does"
 	@echo "make corners     whole-circuit calibration at the three corners, for the datasheet plots"
-	@echo "make comparator  StrongARM offset over 30 mismatch samples at the three corners (about 6 minutes)"
+	@echo "make comparator  StrongARM offset over 30 mismatch samples at the three corners, strongarm extracted"
 	@echo "make crossings   shortest benches and calibrate at the four crossing corners"
 	@echo "make mismatch    calibrate over 30 fixed-seed mismatch samples at CORNERS (default tt)"
 	@echo "make drift       calibrate at the three corners, then the held code's cutoff over temperature and supply"
@@ -56,7 +56,7 @@ signoff: all
 corners: all
 	signoff sim signoff/larkgm.toml calibrate --corner tt,ss_cold,ff_hot -j 3
 
-# the comparator has no row of its own, so its configuration stays out of signoff/ and CI
+# the comparator's row in signoff/lpf_core.toml is at tt; this runs all three corners outside CI
 comparator: all
 	signoff sim benches/strongarm_offset.toml strongarm_offset --corner tt,ss_cold,ff_hot --samples 30 -j 2
 

@@ -402,69 +402,69 @@ b, and 466 and 460 fF on C2's.
 Layout
 ------
 
-``make layout`` runs layout/lpf_core.tcl in Magic, which draws the
-transconductor, both capacitor arrays and lpf_core with the kit's device
-generators, placed and wired by coordinates. Every device size and count is
-read from the leaf netlists, so a sizing change moves schematic and layout
-together.
+``make layout`` runs one Magic script for each family of cells, which draws
+with the kit's device generators, places and wires by coordinates, and reads
+every device size and count from the leaf netlists, so a sizing change moves
+schematic and layout together. The scripts share only layout/shapes.tcl
+(rectangles, vias and taps on the grid).
 
-- Transconductor: the input pair as a common-centroid quad (ABBA, each half
-  in its own n-well on its own source), the split tails and output source
-  stacks interdigitated, each side's diode and legs in one array of 18 rows
-  of unit fingers with dummy columns at the ends, the sides mirrored, and
-  the resistor as two serpentines beside the quad with a dummy segment at
-  each end. Shared nets run on full-width met3 rails, so four cells abut.
-- C1 and C2: unit arrays with the two antiparallel halves in a
-  checkerboard and a ring of dummy units with both plates on vss.
-- lpf_core: C1, the four transconductors in a row (gm1 to gm4) and C2.
-  The node wires run in a channel above the row, each p track beside its n
-  partner over the same length.
+- layout/lpf_core.tcl: the transconductor, the three capacitor arrays (C1,
+  C2 and C_rep) and lpf_core.
+
+  - Transconductor: the input pair as a common-centroid quad (ABBA, each
+    half in its own n-well on its own source), the split tails and output
+    source stacks interdigitated, each side's diode and legs in one array of
+    18 rows of unit fingers with dummy columns at the ends, the sides
+    mirrored, and the resistor as two serpentines beside the quad with a
+    dummy segment at each end. Shared nets run on full-width met3 rails, so
+    four cells abut.
+  - C1, C2 and C_rep: unit arrays with the two antiparallel halves in a
+    checkerboard and a ring of dummy units with both plates on vss. C_rep's
+    halves are 82 and 81 units.
+  - lpf_core: C1, the four transconductors in a row (gm1 to gm4) and C2.
+    The node wires run in a channel above the row, each p track beside its
+    n partner over the same length.
+
+- layout/cmfb_bias.tcl: the CMFB and the bias cell. Each
+  differential-difference pair is a 2 x 2 common-centroid quad, each half in
+  its own n-well on its own tail. The four tails sit in one row (dummy, A1,
+  A2, B2, B1, dummy), the mirrors are pairs between shorted dummy fingers,
+  and RA and RB share one serpentine array (dummy, half of RA, RB, half of
+  RA, dummy) of 98 segments each, so both resistors have one centre. The
+  bias diode is one three-finger pfet with its resistor above it.
+- layout/strongarm.tcl: the comparator and the transmission gate. The input
+  pair is a checkerboard of four units a device in two rows with a dummy at
+  each end, and the left half of the cell is mirrored onto the right with
+  the nets swapped, so the latch, the resets, the inverters and the output
+  latch are symmetric and both outputs see the same wiring. A common-mode
+  track runs between p and q, x and y, and outp and outn.
+- layout/ref_ladder.tcl: R, 2R and R from 64 equal segments of 74.6 um in
+  one array, in the order A B C B B C B A so the three parts share a centre,
+  with a dummy segment at each end and the enable switch beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Size (um)
      - Area (um2)
      - Wiring capacitance (fF)
-   * - lpf_core
-     - 2255.8 x 337.7
-     - 761758
-     - 28126
-   * - transconductor
-     - 402.8 x 195.7
-     - 78812
-     - 5289
-   * - integrator_c1
-     - 347.6 x 337.7
-     - 117368
-     - 4713
-   * - integrator_c2
-     - 247.5 x 248.7
-     - 61563
-     - 2402
+@AREAS@
 
 Areas and wiring capacitance are signoff's figures from
-``signoff run signoff/lpf_core.toml -j 3``, which also gave zero DRC
-errors (kit KLayout deck and Magic's full rules) and an LVS match for all
-four cells (1172 devices and 16 ports on lpf_core), and caught the planted
-layout fault (gm2's inputs not crossed). Summed from the coupling
-capacitors of build/extracted/lpf_core.spice (``make extracted``), the
-channel couples n1p to outp by 40.2 fF and n1n to outn by 40.0 fF. To vss,
-n1p and n1n carry 999.6 and 986.5 fF, and outp and outn 579.5 and
-571.6 fF, most of the difference being the arrays' own.
+@LPFRUN@, which also gave zero DRC errors (kit KLayout deck and Magic's full
+rules) and an LVS match for every drawn cell, and caught both planted layout
+faults. Summed from the coupling capacitors of build/extracted/lpf_core.spice
+(``make extracted``), the channel couples n1p to outp by 40.2 fF and n1n to
+outn by 40.0 fF. To vss, n1p and n1n carry 999.6 and 986.5 fF, and outp and
+outn 579.5 and 571.6 fF, most of the difference being the arrays' own.
 
 .. image:: layout.png
 
-The picture is written by layout/render.py (``make layout-png``).
+.. image:: layout_calibrator.png
 
-signoff's spec rows of signoff/lpf_core.toml (noise on the extracted core,
-alpha on the extracted transconductor) stand in signoff/pending with a
-'tool:' reason. signoff judges a bench that holds any undrawn cell on the
-schematic alone, and the CMFBs and bias stay schematic. The same runs,
-whose netlists hold the extraction (the benches print lpf_core_extracted
-and transconductor_extracted), meet both rows at every corner: noise 76.7
-to 78.1 uV and alpha 0.34 to 0.64 percent.
+The pictures are written by layout/render.py (``make layout-png``): lpf_core
+above, and below it, left to right, C_rep, ref_ladder, strongarm, switch_tg,
+cmfb and bias.
 
 Model
 -----
