@@ -64,10 +64,8 @@ Performance
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
-low). The cutoff rows come from
-``signoff sim benches/crossings.toml calibrate --corner tt,ss_cold,ff_hot,ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 4``
-and the others from
-``signoff sim signoff/larkgm.toml alpha noise idd cmfb startup offset --corner tt,ss_cold,ff_hot -j 4``.
+low). Every figure of the table comes from @CIRUN@, with every analog cell
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -77,82 +75,77 @@ and the others from
      - tt
      - ss_cold
      - ff_hot
-     - Netlist
    * - Cutoff after calibration (Hz)
      - 141 to 159 at tt, 132 to 168 at every corner
-     - 151.4
-     - 150.0
-     - 151.4
-     - core extracted
+     - @fc_tt@
+     - @fc_ss@
+     - @fc_ff@
    * - Trimmed code (distance to the nearer end)
      -
-     - 15 (15)
-     - 24 (7)
-     - 6 (6)
-     - core extracted
+     - @code_tt@
+     - @code_ss@
+     - @code_ff@
    * - Calibration time from en to done (ms)
      - 10 or less
      - 7.31
      - 7.31
      - 7.31
-     - core extracted
    * - Transconductor alpha at 300 mV, worst of codes 0, 13, 31 (%)
      - 1.5 or less
-     - 0.45
-     - 0.34
-     - 0.64
-     - transconductor extracted
+     - @alpha_tt@
+     - @alpha_ss@
+     - @alpha_ff@
    * - Output noise, 0.5 Hz to 1 kHz (uV rms)
      - 90 or less (stretch 50)
-     - 77.5
-     - 78.1
-     - 76.7
-     - core extracted
+     - @noise_tt@
+     - @noise_ss@
+     - @noise_ff@
    * - Output offset sigma, 30 samples, code 13 (mV)
      - 8 or less at tt
-     - 3.59
-     - 4.01
-     - 3.14
-     - core extracted
+     - @offset_tt@
+     -
+     -
    * - Supply current, replica off, bias excluded (uA)
      - 2.4 or less at tt (stretch at every corner)
-     - 2.03
-     - 2.01
-     - 2.06
-     - core extracted
+     - @idd_tt@
+     - @idd_ss@
+     - @idd_ff@
    * - CMFB phase margin, worst of three loops (degrees)
      - 45 or more
-     - 74.8
-     - 77.7
-     - 71.7
-     - core extracted
+     - @pm_tt@
+     - @pm_ss@
+     - @pm_ff@
    * - Output common mode within 20 mV after supply ramp (ms)
      - 2 or less
-     - 0.89
-     - 1.19
-     - 0.71
-     - core extracted
+     - @settle_tt@
+     - @settle_ss@
+     - @settle_ff@
+   * - Comparator offset sigma, 30 samples, C_rep as load (mV)
+     - 1.0 or less at tt
+     - @cmp_tt@
+     -
+     -
    * - Model cutoff against transistors, worst of codes 0, 13, 31 (%)
      - 3 or less
-     - 0.019
-     - 0.016
-     - 0.026
-     - model and core extracted
+     - @model_tt@
+     - @model_ss@
+     - @model_ff@
    * - THD, 600 mVpp differential at 40 Hz (dB)
      - -46 or less (stretch)
-     - -56.9
-     - -59.5
-     - -54.0
-     - model
+     - @thd_tt@
+     - @thd_ss@
+     - @thd_ff@
 
-The noise row is an estimate from .noise on the filter held at the code
-nearest 150 Hz (codes 15, 24 and 6). ngspice has no periodic noise
-analysis, and the clocked calibration loop is idle once done rises. In the
-flat extraction the noise listing names devices (m.xfilter.xcore.x121 leads
-at every corner, a mirror leg), so the grouping by transconductor that the
-schematic gave is lost. The model rows come from
-``signoff sim signoff/larkgm.toml model thd --corner tt,ss_cold,ff_hot -j 3``
-and the logic rows are under Logic below.
+The comparator row is a row of the project's own in signoff/lpf_core.toml;
+every other row is the specification's, in signoff/larkgm.toml. The offset
+rows take mismatch at tt only, as the specification asks. The noise row is
+an estimate from .noise on the filter held at the code nearest 150 Hz
+(codes @noise_codes@). ngspice has no periodic noise analysis, and the
+clocked calibration loop is idle once done rises. In the flat extraction the
+noise listing names devices, so the grouping by transconductor that the
+schematic gave is lost. The model rows use the Verilog-A model, whose
+parameters each bench measures on the transistors at its own corner, and
+the logic rows are under Logic below.
 
 .. image:: response.png
 
@@ -271,21 +264,21 @@ the cutoff rows):
      - ss_cold
      - ff_hot
    * - Replica common mode at the first strobe (V)
-     - 0.596
-     - 0.595
-     - 0.597
+     - @cm1_tt@
+     - @cm1_ss@
+     - @cm1_ff@
    * - Lowest replica common mode while integrating (V)
-     - 0.578
-     - 0.558
-     - 0.590
+     - @cmmin_tt@
+     - @cmmin_ss@
+     - @cmmin_ff@
    * - Smallest decision margin at a strobe (mV)
-     - 3.33
-     - 0.39
-     - 3.54
+     - @margin_tt@
+     - @margin_ss@
+     - @margin_ff@
    * - Passband gain at the trimmed code (dB)
-     - -0.008
-     - -0.010
-     - -0.007
+     - @pass_tt@
+     - @pass_ss@
+     - @pass_ff@
 
 The trim landed about one step high on the first circuit. The replica's
 threshold sat 3.4 percent above the 150 Hz point on average over the
@@ -303,36 +296,30 @@ threshold:
 - Node capacitance, comparator and switches, and Gm at 0.2 V: -0.1 percent
   together.
 
-On the schematic, 162 units centred the trim (mean error -0.02 percent,
-``make crossings`` and ``make corners`` on the schematic of that state).
-The extracted C1, C2 and their wiring then moved every trimmed cutoff down
-by about 2.7 percent at the same code (146.0 Hz at ss_cold), and C_rep went
-to 167 units (41.75 pF), which gives the figures above.
+On the schematic, 162 units centred the trim. The extracted C1, C2 and their
+wiring then moved every trimmed cutoff down by about 2.7 percent at the same
+code, and C_rep went to 167 units while it stayed schematic. Drawn and
+extracted, C_rep reads 2.3 percent above its drawn value, as C1 and C2 do,
+so it went back to 163 units (40.75 pF drawn, halves of 82 and 81). With the
+comparator's pair at 320 um2 the tt decision lands between codes 14 and 15
+(149.99 Hz at code 14 with the 160 um2 pair, 153.25 Hz at code 15 now).
 
-Over 30 fixed-seed mismatch samples at tt (``make mismatch JOBS=8``, core
-extracted) every sample trims to code 15. The chop and the 0.7 mV
-comparator keep the spread well inside the step of about 2.3 percent (R4).
+The comparator's offset was measured with C_rep as its load
+(benches/strongarm_offset.sp, bisection over 13 transients for each of 30
+fixed-seed samples, strongarm and C_rep extracted). Its row at tt is in
+signoff/lpf_core.toml; ``make comparator`` runs all three corners.
 
-.. list-table::
-   :header-rows: 1
+@COMPARATOR@
 
-   * - Mismatch at tt, 30 samples (make mismatch)
-     - Value
-   * - Trimmed code
-     - 15 in every sample
-   * - Cutoff, mean (Hz)
-     - 151.39
-   * - Cutoff, sigma (Hz)
-     - 0.42 (0.28 percent)
-   * - Cutoff, worst sample (Hz)
-     - 152.12
-   * - Output offset sigma, untrimmed, code 13 (mV, offset bench)
-     - 3.59
+Mismatch
+~~~~~~~~
 
-The StrongARM's offset is 0.69 mV sigma at tt, 0.65 mV at ss_cold and
-0.81 mV at ff_hot (30 fixed-seed samples, found by bisection on C_rep, from
-``make comparator`` outside CI, schematic, with C_rep of 167 units as a
-load).
+@MISMATCH@
+
+Drift after calibration
+~~~~~~~~~~~~~~~~~~~~~~~
+
+@DRIFT@
 
 Transconductor
 --------------
@@ -344,7 +331,7 @@ units and binary legs of 1 to 16 units (unit W 3 um, L 16.5 um), steered
 into an nfet cascode or dumped to vdd. The output sources are long pfets
 with lvt cascodes, and 1.5 pF Miller capacitors from each output to the
 source gate set the dominant pole of the common-mode loop. Figures from the
-alpha bench of the run named under Performance, transconductor extracted:
+alpha bench of the run named under Performance, every analog cell extracted:
 
 .. list-table::
    :header-rows: 1
@@ -354,13 +341,13 @@ alpha bench of the run named under Performance, transconductor extracted:
      - ss_cold
      - ff_hot
    * - Gm at code 0, 13, 31 (nS)
-     - 52.2, 73.5, 103.4
-     - 48.7, 68.4, 96.1
-     - 56.5, 79.8, 112.3
+     - @gm_tt@
+     - @gm_ss@
+     - @gm_ff@
    * - Gm / gout, worst code (dB)
-     - 66.8
-     - 64.9
-     - 67.8
+     - @gout_tt@
+     - @gout_ss@
+     - @gout_ff@
 
 Capacitors
 ----------
@@ -387,17 +374,18 @@ differential mode) and the ADC load.
      - 214
      - 53.5
      - 54.7
-   * - C_rep (schematic, in the calibrator)
-     - 167
-     - 41.75
-     -
+   * - C_rep (integrator_crep, halves of 82 and 81)
+     - 163
+     - 40.75
+     - 41.8
 
 The extracted values are from an ngspice AC run at tt on the cells' own
-extractions (a scratch deck of the layout work, not kept in the project).
-Nearly all of the excess (2.5 pF on C1, 1.2 pF on C2) is Magic's count of
+extractions (scratch decks of the layout work, not kept in the project; C_rep
+was read at 167 units as 42.81 pF and is scaled here to 163). Nearly all of
+the excess (2.5 pF on C1, 1.2 pF on C2, 0.9 pF on C_rep) is Magic's count of
 the met4 over each unit as met3 to met4 overlap, although the capacitor's
-top plate lies between them. The bottom plate to ground is 916 and 908 fF on C1's a and
-b, and 466 and 460 fF on C2's.
+top plate lies between them. The bottom plate to ground is 916 and 908 fF on
+C1's a and b, and 466 and 460 fF on C2's.
 
 Layout
 ------
@@ -448,7 +436,36 @@ schematic and layout together. The scripts share only layout/shapes.tcl
    * - Cell
      - Area (um2)
      - Wiring capacitance (fF)
-@AREAS@
+   * - lpf_core
+     - 761758
+     - 28126
+   * - transconductor
+     - 78812
+     - 5289
+   * - integrator_c1
+     - 117368
+     - 4713
+   * - integrator_c2
+     - 61563
+     - 2402
+   * - integrator_crep
+     - 47961
+     - 1853
+   * - cmfb
+     - 26727
+     - 1280
+   * - bias
+     - 2903
+     - 185
+   * - strongarm
+     - 3549
+     - 518
+   * - switch_tg
+     - 12
+     - 3
+   * - ref_ladder
+     - 5627
+     - 109
 
 Areas and wiring capacitance are signoff's figures from
 @LPFRUN@, which also gave zero DRC errors (kit KLayout deck and Magic's full
@@ -479,8 +496,7 @@ lpf_core.
 
 Every bench that uses the model first measures its parameters on the
 transistors at its own corner, through the netlist that signoff gives
-(transconductor and lpf_core extracted, CMFB and bias schematic), so no
-result passes between benches:
+(every analog cell extracted), so no result passes between benches:
 
 - Gm and gout at all 32 codes, from the short-circuit current for plus
   and minus 5 mV in and for plus and minus 10 mV across the outputs.
@@ -501,52 +517,51 @@ result passes between benches:
      - ss_cold
      - ff_hot
    * - Gm at code 13 (nS)
-     - 73.5
-     - 68.4
-     - 79.8
+     - @m_gm_tt@
+     - @m_gm_ss@
+     - @m_gm_ff@
    * - Gm / gout, worst code (dB)
-     - 66.8
-     - 64.9
-     - 67.8
+     - @m_gout_tt@
+     - @m_gout_ss@
+     - @m_gout_ff@
    * - alpha (%)
-     - 0.45
-     - 0.34
-     - 0.64
+     - @m_alpha_tt@
+     - @m_alpha_ss@
+     - @m_alpha_ff@
    * - Mirror pole tau (us)
-     - 8.20
-     - 7.60
-     - 9.20
+     - @m_tau_tt@
+     - @m_tau_ss@
+     - @m_tau_ff@
    * - Input noise, white (nV/sqrt(Hz))
-     - 2267
-     - 2409
-     - 2110
+     - @m_white_tt@
+     - @m_white_ss@
+     - @m_white_ff@
    * - Input noise, flicker at 1 Hz (nV/sqrt(Hz))
-     - 8538
-     - 9443
-     - 7516
+     - @m_flicker_tt@
+     - @m_flicker_ss@
+     - @m_flicker_ff@
    * - C1, C2 differential, as read (pF)
-     - 115.2, 56.6
-     - 130.2, 64.0
-     - 101.2, 49.8
+     - @m_c_tt@
+     - @m_c_ss@
+     - @m_c_ff@
    * - Model cutoff at codes 0, 13, 31 (Hz)
-     - 102.64, 144.99, 204.86
-     - 84.59, 119.05, 167.95
-     - 126.89, 179.95, 254.70
+     - @m_fcm_tt@
+     - @m_fcm_ss@
+     - @m_fcm_ff@
    * - lpf_core cutoff at codes 0, 13, 31 (Hz)
-     - 102.62, 144.97, 204.83
-     - 84.58, 119.03, 167.93
-     - 126.85, 179.92, 254.66
+     - @m_fct_tt@
+     - @m_fct_ss@
+     - @m_fct_ff@
    * - Model output noise at the code nearest 150 Hz (uV)
-     - 75.6 (code 14)
-     - 81.2 (code 24)
-     - 70.1 (code 6)
+     - @m_vn_tt@
+     - @m_vn_ss@
+     - @m_vn_ff@
 
-The model's noise stands within 10 percent of the transistors' 76.7 to
-78.1 uV. It carries the noise densities of code 13 at every code, and the
+The model's noise stands within 10 percent of the transistors' @noise_range@ uV. It carries the noise densities of code 13 at every code, and the
 mirror legs that dominate the noise change with the code.
 
 The THD row runs the model filter at the code whose model cutoff lies
-nearest 150 Hz (codes 14, 24 and 6) with 300 mV peak differential at 40 Hz
+nearest 150 Hz (codes @thd_codes@) with 300 mV peak differential at 40 Hz
 from 10 kohm a side, and takes harmonics 2 to 9 over 8 periods after 0.1 s
 (measure/thd.py). The third harmonic is all of it, as the cubic model
 gives no even order.
@@ -695,24 +710,24 @@ faults check in CI.
    * - tests/faults/short_degeneration.patch
      - 20 resistor segments in the transconductor's generator, where 200
        are drawn (schematic and layout both move)
-     - spec:alpha (alpha 41.8 percent)
+     - spec:alpha of signoff/larkgm.toml
    * - tests/faults/half_bias_diode.patch
      - the bias diode at half its length, so every tail runs at half
-       current
-     - spec:alpha (2.81 percent at tt, 3.67 at ff_hot); the model's alpha
-       moves from 0.45 to 2.81 percent at tt, and its THD from -56.9 to -40.6 dB
-   * - tests/faults/uncrossed_gm2_inputs.patch
-     - gm2's inputs not crossed in the layout script
-     - lvs of signoff/lpf_core.toml
+       current (built with ``make all``, so the drawn bias moves too)
+     - spec:alpha of signoff/larkgm.toml
    * - tests/faults/stale_decision.patch
      - cmp registered one edge before the decision, so each trial takes
        the previous trial's result
-     - spec:search_bench_failures (92 of 95 cases miss)
+     - spec:search_bench_failures of signoff/larkgm.toml
+   * - tests/faults/uncrossed_gm2_inputs.patch
+     - gm2's inputs not crossed in the layout script
+     - lvs of signoff/lpf_core.toml
+   * - tests/faults/straight_latch.patch
+     - the StrongARM's cross-coupled latch wired straight in its layout
+       script, each latch device's gate on its own side
+     - lvs of signoff/lpf_core.toml
 
-signoff's faults check caught all four in the same CI run (the bias fault
-with alpha of 2.24 to 3.67 percent over the corners). The model and THD
-figures of the bias fault are from runs on a patched copy outside CI
-(the model and thd benches at tt).
+@FAULTS@
 
 Simulation time
 ---------------
@@ -785,8 +800,13 @@ replica is the same cell, so the trim takes this out of the cutoff.
 Open items
 ----------
 
-- The CMFBs, bias cell and calibrator are not drawn, so signoff/lpf_core.toml
-  judges its spec rows on the schematic (see Layout). Both rows stand in
-  signoff/pending with a 'tool:' reason.
-- The noise stretch row (50 uV) is missed at every corner (76.7 to
-  78.1 uV).
+- The noise stretch row (50 uV) is missed at every corner (@noise_range@
+  uV).
+- The signed-off netlists keep every series resistor segment. signoff
+  refuses the merged netlist whose segments carry the dropped contact heads
+  as length (see Merge check), and the merge would save 1.6 percent of a
+  calibrate run.
+- The merged fingers keep 0.5 percent of Gm at ss_cold and ff_hot against
+  Magic's own extraction (see Merge check). The trim removes it from the
+  cutoff, and the model takes its parameters from the same netlist.
+- The R24 fix belongs to the EEG mode, which is not built.

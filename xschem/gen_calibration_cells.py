@@ -211,7 +211,7 @@ UNIT_SIDE = 11.03  # um, 0.25 pF at tt with the kit perimeter term and its 0.025
 # DRAWN INTEGRATING CAPACITORS
 # Plain counts, because LVS compares the flattened halves and never evaluates
 # an expression. Each entry is the half with its top plate on a, then on b.
-HALVES = {"integrator_c1": (221, 221), "integrator_c2": (107, 107), "integrator_crep": (82, 81)}
+HALVES = {"integrator_c1": (221, 221), "integrator_c2": (107, 107), "integrator_crep": (81, 81)}
 
 
 def integrator_array(cell, halves):

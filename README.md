@@ -39,56 +39,46 @@ diagram except cal_search is drawn.
 
 ## Results
 
-Every figure below is simulated with lpf_core and the replica's
-transconductor extracted from the layout (Magic, capacitance only, parallel
-fingers merged), while the CMFBs, bias, calibrator and logic stay
-schematic. The calibrate figures come from
-`signoff sim benches/crossings.toml calibrate --corner tt,ss_cold,ff_hot,... -j 4`
-and the others from `signoff sim signoff/larkgm.toml alpha noise idd cmfb startup offset --corner tt,ss_cold,ff_hot -j 4`,
-`signoff sim signoff/larkgm.toml model thd --corner tt,ss_cold,ff_hot -j 3`
-and `signoff sim signoff/larkgm.toml search reset flow`, all run on this
-commit's design. The model rows use the Verilog-A model, whose parameters
-each bench measures on the transistors at its own corner. CI (`.ci/run`) runs the same benches at
-the same corners through `signoff run`. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C,
-res and cap low).
+Every transistor figure below is simulated with every analog cell extracted
+from its layout (Magic, capacitance only, parallel fingers merged with their
+finger count kept), and only the search logic and the kit's buffers around it
+are not drawn here. The figures come from @CIRUN@, which runs `signoff run` on
+both configurations: signoff/larkgm.toml (the specification's rows) and
+signoff/lpf_core.toml (DRC, LVS and the rows of the drawn cells). The model
+rows use the Verilog-A model, whose parameters each bench measures on the
+transistors at its own corner. Corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap
+low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Cutoff after calibration (Hz) | 141 to 159 at tt, 132 to 168 at every corner | 151.4 | 150.0 | 151.4 | core extracted |
-| Trimmed code | | 15 | 24 | 6 | core extracted |
-| Calibration time (ms) | 10 or less | 7.31 | 7.31 | 7.31 | core extracted |
-| Transconductor alpha at 300 mV (%) | 1.5 or less | 0.45 | 0.34 | 0.64 | transconductor extracted |
-| Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | 77.5 | 78.1 | 76.7 | core extracted, .noise |
-| Output offset sigma, 30 samples (mV) | 8 or less at tt | 3.59 | 4.01 | 3.14 | core extracted |
-| Supply current, replica off (uA) | 2.4 or less at tt | 2.03 | 2.01 | 2.06 | core extracted |
-| CMFB phase margin, worst of three loops (deg) | 45 or more | 74.8 | 77.7 | 71.7 | core extracted |
-| Output common-mode settling after power-up (ms) | 2 or less | 0.89 | 1.19 | 0.71 | core extracted |
-| lpf_core DRC errors (KLayout deck, Magic full rules) | 0 | 0 | | | layout |
-| lpf_core LVS | match | match (1172 devices, 16 ports) | | | layout |
-| Model cutoff against transistors, codes 0, 13, 31 (%) | 3 or less | 0.019 | 0.016 | 0.026 | model and core extracted |
-| THD, 600 mVpp differential at 40 Hz (dB) | -46 or less (stretch) | -56.9 | -59.5 | -54.0 | model |
+| Cutoff after calibration (Hz) | 141 to 159 at tt, 132 to 168 at every corner | @fc_tt@ | @fc_ss@ | @fc_ff@ | all analog extracted |
+| Trimmed code | | @code_tt@ | @code_ss@ | @code_ff@ | all analog extracted |
+| Calibration time (ms) | 10 or less | 7.31 | 7.31 | 7.31 | all analog extracted |
+| Transconductor alpha at 300 mV (%) | 1.5 or less | @alpha_tt@ | @alpha_ss@ | @alpha_ff@ | all analog extracted |
+| Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | @noise_tt@ | @noise_ss@ | @noise_ff@ | all analog extracted, .noise |
+| Output offset sigma, 30 samples (mV) | 8 or less at tt | @offset_tt@ | | | all analog extracted |
+| Supply current, replica off (uA) | 2.4 or less at tt | @idd_tt@ | @idd_ss@ | @idd_ff@ | all analog extracted |
+| CMFB phase margin, worst of three loops (deg) | 45 or more | @pm_tt@ | @pm_ss@ | @pm_ff@ | all analog extracted |
+| Output common-mode settling after power-up (ms) | 2 or less | @settle_tt@ | @settle_ss@ | @settle_ff@ | all analog extracted |
+| Comparator offset sigma, 30 samples (mV) | 1.0 or less at tt | @cmp_tt@ | | | all analog extracted |
+| DRC errors of the ten drawn cells (KLayout deck, Magic full rules) | 0 | 0 | | | layout |
+| LVS of the ten drawn cells | match | match | | | layout |
+| Model cutoff against transistors, codes 0, 13, 31 (%) | 3 or less | @model_tt@ | @model_ss@ | @model_ff@ | model and all analog extracted |
+| THD, 600 mVpp differential at 40 Hz (dB) | -46 or less (stretch) | @thd_tt@ | @thd_ss@ | @thd_ff@ | model |
 | Search bench failures, of cases | 0, of 32 or more | 0 of 95 | | | Verilator co-simulation around the model |
 | Reset test unknown output bits, of bits checked | 0, of 9 or more | 0 of 10 | | | Icarus, RTL |
 | Routing violations; setup and hold slack, slow and fast (ns) | 0; 0 or more, 5 % derate | 0; 24412, 0.565, 24413, 0.164 | | | OpenROAD, sky130hd |
 
-Over the four crossings of the supply, temperature and passive ranges the
-trimmed cutoff is 148.8 to 152.6 Hz, and the mean error of the three corners
-and four crossings is +0.45 percent (the crossing runs named in the
-datasheet, which `make crossings` repeats, core extracted). Over 30
-mismatch samples at tt it is 151.39 Hz on average with a sigma of 0.42 Hz,
-all at code 15 (`make mismatch JOBS=8`, core extracted). On the model, all
-32 codes agree with the extracted core within 0.027 percent and run about
-700 to 1400 times faster (`make sweep`), and a 10 s ECG-like record leaves
-an in-band error of 0.48 percent against an ideal 150 Hz Butterworth
-(`make ecg`).
+| Configuration | Verdict |
+|---|---|
+| signoff/larkgm.toml | @verdict_larkgm@ |
+| signoff/lpf_core.toml | @verdict_lpf@ |
+
+@README_EXTRA@
 
 The datasheet (doc/datasheet.rst) has the rest. Rows that are not met or not
-built yet are listed in signoff/pending, which CI prints. The noise and
-alpha rows of signoff/lpf_core.toml stand there with a 'tool:' reason:
-signoff judges a bench with any undrawn cell (here the CMFBs and bias) on
-the schematic alone, although each of those runs simulates the drawn cell's
-extraction.
+built yet are listed in signoff/pending, which CI prints.
 
 ## Getting started
 
