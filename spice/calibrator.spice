@@ -28,11 +28,11 @@ xchop_out4 ron capa chop chopn vdd vss switch_tg
 * INTEGRATING CAPACITOR
 * 162 units (40.5 pF drawn), set from calibrate runs at the three corners and
 * four crossings with every analog cell extracted, so that the trim rounds to
-* the nearest code. The
-* chop reverses the replica's Miller capacitors, so they add nothing here. The
-* transconductor's mirror pole (about 8 us) costs the replica charge at the chop
-* and raises the filter's Q, which alone calls for 40.5 pF on the schematic. The
-* extracted C_rep reads 2.3 percent above its drawn value, as C1 and C2 do.
+* the nearest code. The chop reverses the replica's Miller capacitors, so they
+* add nothing here. The transconductor's mirror pole (about 8 us) costs the
+* replica charge at the chop and raises the filter's Q, which alone calls for
+* 40.5 pF on the schematic. The extracted C_rep reads 2.3 percent above its
+* drawn value, as C1 and C2 do.
 xcrep capa capb vss integrator_crep
 
 * PRECHARGE TO -VREF
