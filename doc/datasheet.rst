@@ -163,10 +163,15 @@ Crossings
 ---------
 
 Each block's shortest bench and the whole calibration were run once at four
-crossings of the supply, temperature and passive ranges, with the core
-extracted: ``signoff sim benches/crossings.toml alpha cmfb idd startup noise --corner ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 4``
-and the calibrate run above (``make crossings`` runs both). Every block
-works at every crossing and every binding limit holds there.
+crossings of the supply, temperature and passive ranges, with every analog
+cell extracted. The calibrate figures come from
+``signoff sim benches/crossings.toml calibrate --corner tt,ss_cold,ff_hot,ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 7``
+and the others from
+``signoff sim benches/crossings.toml alpha cmfb idd startup noise --corner ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 3``
+(``make crossings`` runs both). The second run was made with C_rep at 163
+units, which of these benches only the replica's loop in the cmfb bench
+holds. Every block works at every crossing and every binding limit holds
+there.
 
 .. list-table::
    :header-rows: 1
@@ -181,44 +186,42 @@ works at every crossing and every binding limit holds there.
      - Supply (uA)
    * - ss, 1.98 V, 70 C, passives high
      - 27 (4)
-     - 151.2
-     - 80.2
+     - 152.4
+     - 79.3
      - 0.34
-     - 77.5
-     - 0.95
+     - 74.0
+     - 0.97
      - 2.05
    * - ff, 1.62 V, 0 C, passives low
      - 4 (4)
-     - 149.4
-     - 74.9
-     - 0.66
-     - 71.0
-     - 0.81
+     - 150.5
+     - 74.0
+     - 0.67
+     - 65.0
+     - 0.83
      - 2.03
    * - ss, 1.62 V, 0 C, passives low
      - 2 (2)
-     - 148.8
-     - 72.2
-     - 0.76
-     - 73.8
-     - 1.05
+     - 149.7
+     - 71.5
+     - 0.77
+     - 68.5
+     - 1.07
      - 2.01
    * - ff, 1.62 V, 70 C, passives high
-     - 31 (0)
-     - 152.6
-     - 83.2
-     - 0.30
-     - 76.1
-     - 0.94
+     - 30 (1)
+     - 151.7
+     - 82.1
+     - 0.31
+     - 72.3
+     - 0.95
      - 2.04
 
-The mean cutoff of the three corners and four crossings is 150.67 Hz
-(+0.45 percent). The crossings take codes 2 to 31, so the trim range is
-nearly spent (R12). At ff, 1.62 V, 70 C with passives high the search ends
-at code 31 with the cutoff at 152.6 Hz, above 150 Hz, so the target still
-lies inside the range there. Noise is highest at that crossing, 83.2 uV
-against the 90 uV limit (R13). The noise stretch row (50 uV) is missed at
-every crossing and every corner.
+The mean cutoff of the three corners and four crossings is 151.09 Hz
+(+0.73 percent). The crossings take codes 2 to 30, so the trim range is
+nearly spent (R12). Noise is highest at ff, 1.62 V, 70 C with passives high,
+82.1 uV against the 90 uV limit (R13). The noise stretch row (50 uV) is
+missed at every crossing and every corner.
 
 Calibration
 -----------
@@ -299,10 +302,11 @@ threshold:
 On the schematic, 162 units centred the trim. The extracted C1, C2 and their
 wiring then moved every trimmed cutoff down by about 2.7 percent at the same
 code, and C_rep went to 167 units while it stayed schematic. Drawn and
-extracted, C_rep reads 2.3 percent above its drawn value, as C1 and C2 do,
-so it went back to 163 units (40.75 pF drawn, halves of 82 and 81). With the
-comparator's pair at 320 um2 the tt decision lands between codes 14 and 15
-(149.99 Hz at code 14 with the 160 um2 pair, 153.25 Hz at code 15 now).
+extracted, C_rep reads 2.3 percent above its drawn value, as C1 and C2 do.
+At 163 units the mean of the three corners and four crossings was +1.04
+percent, with tt at code 15 (153.25 Hz), and at 162 units (40.5 pF drawn,
+halves of 81) it is +0.73 percent, with tt at code 14 (149.99 Hz) and every
+other point on the same code (the calibrate run named under Crossings).
 
 The comparator's offset was measured with C_rep as its load
 (benches/strongarm_offset.sp, bisection over 13 transients for each of 30
@@ -314,12 +318,67 @@ signoff/lpf_core.toml; ``make comparator`` runs all three corners.
 Mismatch
 ~~~~~~~~
 
-@MISMATCH@
+Over 30 fixed-seed mismatch samples at ss_cold (``make mismatch
+CORNERS=ss_cold JOBS=8``, every analog cell extracted) the trim splits
+between codes 23 and 24, so the last decision there does rest on mismatch
+(R23), and every sample stays within half a step of the nominal cutoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch at ss_cold, 30 samples (make mismatch CORNERS=ss_cold)
+     - Value
+   * - Trimmed code
+     - 23 in 16 samples, 24 in 14
+   * - Cutoff, mean (Hz)
+     - 149.03 (-0.64 percent)
+   * - Cutoff, sigma (Hz)
+     - 1.61 (1.08 percent)
+   * - Cutoff, worst sample (Hz)
+     - 146.72
+
+The calibrate run over 30 samples at tt (``make mismatch``) was not repeated
+on this design. Its last run, with only lpf_core and the transconductor
+drawn, trimmed every sample to one code. The untrimmed output offset at tt
+is in the Performance table.
 
 Drift after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-@DRIFT@
+``make drift`` calibrates at each corner, holds the trimmed code, and takes
+the cutoff again at 0, 27 and 70 C at the corner's supply, and at 1.62 and
+1.98 V at the corner's temperature (every analog cell extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drift with the code held (make drift, Hz)
+     - tt (code 14)
+     - ss_cold (code 24)
+     - ff_hot (code 6)
+   * - Trimmed at the corner
+     - 149.99
+     - 150.61
+     - 152.68
+   * - At 0, 27 and 70 C
+     - 152.03, 149.99, 145.84
+     - 150.61, 148.52, 144.50
+     - 159.39, 157.07, 152.68
+   * - At 1.62 and 1.98 V
+     - 149.96, 150.02
+     - 150.61, 150.63
+     - 152.59, 152.68
+   * - Worst excursion from 150 Hz (%)
+     - -2.8
+     - -3.7
+     - +6.3
+
+The supply moves the cutoff by 0.1 percent or less. Temperature moves it by
+about -0.1 percent per degree, because the degeneration resistor's
+temperature coefficient sets Gm, so a die trimmed hot and then cooled to
+0 C runs up to 6.3 percent high (ff_hot), inside the 12 percent of the
+corner row but not of the 6 percent typical one. Calibrating again after a
+large temperature change removes it.
 
 Transconductor
 --------------
@@ -374,15 +433,15 @@ differential mode) and the ADC load.
      - 214
      - 53.5
      - 54.7
-   * - C_rep (integrator_crep, halves of 82 and 81)
-     - 163
-     - 40.75
-     - 41.8
+   * - C_rep (integrator_crep, halves of 81)
+     - 162
+     - 40.5
+     - 41.5
 
 The extracted values are from an ngspice AC run at tt on the cells' own
 extractions (scratch decks of the layout work, not kept in the project; C_rep
-was read at 167 units as 42.81 pF and is scaled here to 163). Nearly all of
-the excess (2.5 pF on C1, 1.2 pF on C2, 0.9 pF on C_rep) is Magic's count of
+was read at 167 units as 42.81 pF and is scaled here to 162). Nearly all of
+the excess (2.5 pF on C1, 1.2 pF on C2, 1.0 pF on C_rep) is Magic's count of
 the met4 over each unit as met3 to met4 overlap, although the capacitor's
 top plate lies between them. The bottom plate to ground is 916 and 908 fF on
 C1's a and b, and 466 and 460 fF on C2's.
@@ -408,7 +467,7 @@ schematic and layout together. The scripts share only layout/shapes.tcl
     four cells abut.
   - C1, C2 and C_rep: unit arrays with the two antiparallel halves in a
     checkerboard and a ring of dummy units with both plates on vss. C_rep's
-    halves are 82 and 81 units.
+    halves are 81 units each.
   - lpf_core: C1, the four transconductors in a row (gm1 to gm4) and C2.
     The node wires run in a channel above the row, each p track beside its
     n partner over the same length.
@@ -727,7 +786,10 @@ faults check in CI.
        script, each latch device's gate on its own side
      - lvs of signoff/lpf_core.toml
 
-@FAULTS@
+signoff's faults check caught all five in the clean-clone CI run named under
+Performance:
+
+@FAULTS_LIST@
 
 Simulation time
 ---------------
@@ -745,13 +807,14 @@ and the transconductor extracted and the other cells schematic, one run took
 that the transient's 0.2 us step limit set in 7.5 ms. A 1 us limit gives
 19,000 points and moves every decision margin by less than 2 uV (the same
 deck run again outside signoff with the new limit), so the bench now uses
-it. With every analog cell
-extracted, one calibrate run at ss_cold took 6.9 minutes alone on one core,
+it. With every analog cell extracted, one calibrate run at ss_cold took 6.9 minutes alone on one core,
 and signoff's netlist checks ahead of it another 1.2 minutes
 (``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``, with
 signoff's DRC of the drawn cells on two other cores for its first four
 minutes). That run was made before the comparator's pair went to an L of
-8 um and C_rep to 163 units.
+8 um and C_rep to 162 units. In the clean-clone CI runs named under
+Performance, with every core busy, each calibrate run took @calib_ci@
+minutes, so the bench's limit is 15 minutes.
 
 Merge check
 ~~~~~~~~~~~
