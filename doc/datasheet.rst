@@ -64,7 +64,7 @@ Performance
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
-low). Every figure of the table comes from @CIRUN@, with every analog cell
+low). Every figure of the table comes from the clean-clone CI run of commit 42bb3b7 (``.ci/run`` with an empty HOME, which ran ``signoff run signoff/larkgm.toml -j 6`` and ``signoff run signoff/lpf_core.toml -j 2`` side by side), with every analog cell
 extracted.
 
 .. list-table::
@@ -77,14 +77,14 @@ extracted.
      - ff_hot
    * - Cutoff after calibration (Hz)
      - 141 to 159 at tt, 132 to 168 at every corner
-     - @fc_tt@
-     - @fc_ss@
-     - @fc_ff@
+     - 150.0
+     - 150.6
+     - 152.7
    * - Trimmed code (distance to the nearer end)
      -
-     - @code_tt@
-     - @code_ss@
-     - @code_ff@
+     - 14 (14)
+     - 24 (7)
+     - 6 (6)
    * - Calibration time from en to done (ms)
      - 10 or less
      - 7.31
@@ -92,55 +92,55 @@ extracted.
      - 7.31
    * - Transconductor alpha at 300 mV, worst of codes 0, 13, 31 (%)
      - 1.5 or less
-     - @alpha_tt@
-     - @alpha_ss@
-     - @alpha_ff@
+     - 0.46
+     - 0.34
+     - 0.64
    * - Output noise, 0.5 Hz to 1 kHz (uV rms)
      - 90 or less (stretch 50)
-     - @noise_tt@
-     - @noise_ss@
-     - @noise_ff@
+     - 76.6
+     - 77.3
+     - 75.7
    * - Output offset sigma, 30 samples, code 13 (mV)
      - 8 or less at tt
-     - @offset_tt@
+     - 3.57
      -
      -
    * - Supply current, replica off, bias excluded (uA)
      - 2.4 or less at tt (stretch at every corner)
-     - @idd_tt@
-     - @idd_ss@
-     - @idd_ff@
+     - 2.04
+     - 2.01
+     - 2.06
    * - CMFB phase margin, worst of three loops (degrees)
      - 45 or more
-     - @pm_tt@
-     - @pm_ss@
-     - @pm_ff@
+     - 70.3
+     - 74.3
+     - 66.2
    * - Output common mode within 20 mV after supply ramp (ms)
      - 2 or less
-     - @settle_tt@
-     - @settle_ss@
-     - @settle_ff@
+     - 0.91
+     - 1.21
+     - 0.73
    * - Comparator offset sigma, 30 samples, C_rep as load (mV)
      - 1.0 or less at tt
-     - @cmp_tt@
+     - 0.61
      -
      -
    * - Model cutoff against transistors, worst of codes 0, 13, 31 (%)
      - 3 or less
-     - @model_tt@
-     - @model_ss@
-     - @model_ff@
+     - 0.047
+     - 0.039
+     - 0.057
    * - THD, 600 mVpp differential at 40 Hz (dB)
      - -46 or less (stretch)
-     - @thd_tt@
-     - @thd_ss@
-     - @thd_ff@
+     - -56.9
+     - -59.4
+     - -53.8
 
 The comparator row is a row of the project's own in signoff/lpf_core.toml;
 every other row is the specification's, in signoff/larkgm.toml. The offset
 rows take mismatch at tt only, as the specification asks. The noise row is
 an estimate from .noise on the filter held at the code nearest 150 Hz
-(codes @noise_codes@). ngspice has no periodic noise analysis, and the
+(codes 14, 24 and 5). ngspice has no periodic noise analysis, and the
 clocked calibration loop is idle once done rises. In the flat extraction the
 noise listing names devices, so the grouping by transconductor that the
 schematic gave is lost. The model rows use the Verilog-A model, whose
@@ -152,10 +152,10 @@ the logic rows are under Logic below.
 .. image:: calibration.png
 
 Both plots are written by ``doc/plots.py`` (``make plots`` reads the
-folder of ``make corners``; these were drawn from the calibrate runs named
-above). The output noise density below is from the noise bench at the
-three corners (``make noise-density``, core extracted, codes 15, 24 and 6),
-drawn by ``doc/model_plots.py`` (``make model-plots``).
+folder of ``make corners``; these were drawn from the calibrate runs of the
+CI run named above). The output noise density below is from the noise bench
+at the three corners (``make noise-density``, every analog cell extracted,
+codes 14, 24 and 5), drawn by ``doc/model_plots.py``.
 
 .. image:: noise.png
 
@@ -267,21 +267,21 @@ the cutoff rows):
      - ss_cold
      - ff_hot
    * - Replica common mode at the first strobe (V)
-     - @cm1_tt@
-     - @cm1_ss@
-     - @cm1_ff@
+     - 0.596
+     - 0.595
+     - 0.597
    * - Lowest replica common mode while integrating (V)
-     - @cmmin_tt@
-     - @cmmin_ss@
-     - @cmmin_ff@
+     - 0.578
+     - 0.558
+     - 0.587
    * - Smallest decision margin at a strobe (mV)
-     - @margin_tt@
-     - @margin_ss@
-     - @margin_ff@
+     - 1.37
+     - 0.93
+     - 1.79
    * - Passband gain at the trimmed code (dB)
-     - @pass_tt@
-     - @pass_ss@
-     - @pass_ff@
+     - -0.007
+     - -0.008
+     - -0.006
 
 The trim landed about one step high on the first circuit. The replica's
 threshold sat 3.4 percent above the 150 Hz point on average over the
@@ -313,7 +313,17 @@ The comparator's offset was measured with C_rep as its load
 fixed-seed samples, strongarm and C_rep extracted). Its row at tt is in
 signoff/lpf_core.toml; ``make comparator`` runs all three corners.
 
-@COMPARATOR@
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator offset sigma, 30 samples (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - strongarm and C_rep extracted (``make comparator``)
+     - 0.61
+     - 0.54
+     - 0.77
 
 Mismatch
 ~~~~~~~~
@@ -400,13 +410,13 @@ alpha bench of the run named under Performance, every analog cell extracted:
      - ss_cold
      - ff_hot
    * - Gm at code 0, 13, 31 (nS)
-     - @gm_tt@
-     - @gm_ss@
-     - @gm_ff@
+     - 52.4, 74.3, 104.6
+     - 48.8, 69.0, 97.1
+     - 56.9, 80.7, 113.6
    * - Gm / gout, worst code (dB)
-     - @gout_tt@
-     - @gout_ss@
-     - @gout_ff@
+     - 68.4
+     - 66.5
+     - 69.0
 
 Capacitors
 ----------
@@ -527,7 +537,7 @@ schematic and layout together. The scripts share only layout/shapes.tcl
      - 109
 
 Areas and wiring capacitance are signoff's figures from
-@LPFRUN@, which also gave zero DRC errors (kit KLayout deck and Magic's full
+``signoff run signoff/lpf_core.toml -j 2`` in that CI run, which also gave zero DRC errors (kit KLayout deck and Magic's full
 rules) and an LVS match for every drawn cell, and caught both planted layout
 faults. Summed from the coupling capacitors of build/extracted/lpf_core.spice
 (``make extracted``), the channel couples n1p to outp by 40.2 fF and n1n to
@@ -576,51 +586,51 @@ transistors at its own corner, through the netlist that signoff gives
      - ss_cold
      - ff_hot
    * - Gm at code 13 (nS)
-     - @m_gm_tt@
-     - @m_gm_ss@
-     - @m_gm_ff@
+     - 74.3
+     - 69.0
+     - 80.7
    * - Gm / gout, worst code (dB)
-     - @m_gout_tt@
-     - @m_gout_ss@
-     - @m_gout_ff@
+     - 68.3
+     - 66.5
+     - 69.0
    * - alpha (%)
-     - @m_alpha_tt@
-     - @m_alpha_ss@
-     - @m_alpha_ff@
+     - 0.46
+     - 0.34
+     - 0.64
    * - Mirror pole tau (us)
-     - @m_tau_tt@
-     - @m_tau_ss@
-     - @m_tau_ff@
+     - 8.39
+     - 7.80
+     - 9.40
    * - Input noise, white (nV/sqrt(Hz))
-     - @m_white_tt@
-     - @m_white_ss@
-     - @m_white_ff@
+     - 2221
+     - 2359
+     - 2068
    * - Input noise, flicker at 1 Hz (nV/sqrt(Hz))
-     - @m_flicker_tt@
-     - @m_flicker_ss@
-     - @m_flicker_ff@
+     - 8568
+     - 9529
+     - 7503
    * - C1, C2 differential, as read (pF)
-     - @m_c_tt@
-     - @m_c_ss@
-     - @m_c_ff@
+     - 115.2, 56.6
+     - 130.2, 64.0
+     - 101.2, 49.8
    * - Model cutoff at codes 0, 13, 31 (Hz)
-     - @m_fcm_tt@
-     - @m_fcm_ss@
-     - @m_fcm_ff@
+     - 103.07, 146.60, 207.26
+     - 84.75, 120.21, 169.74
+     - 127.67, 182.00, 257.67
    * - lpf_core cutoff at codes 0, 13, 31 (Hz)
-     - @m_fct_tt@
-     - @m_fct_ss@
-     - @m_fct_ff@
+     - 103.02, 146.54, 207.17
+     - 84.72, 120.16, 169.67
+     - 127.60, 181.90, 257.55
    * - Model output noise at the code nearest 150 Hz (uV)
-     - @m_vn_tt@
-     - @m_vn_ss@
-     - @m_vn_ff@
+     - 74.6 (code 14)
+     - 80.1 (code 24)
+     - 68.5 (code 5)
 
-The model's noise stands within 10 percent of the transistors' @noise_range@ uV. It carries the noise densities of code 13 at every code, and the
+The model's noise stands within 10 percent of the transistors' 75.7 to 77.3 uV. It carries the noise densities of code 13 at every code, and the
 mirror legs that dominate the noise change with the code.
 
 The THD row runs the model filter at the code whose model cutoff lies
-nearest 150 Hz (codes @thd_codes@) with 300 mV peak differential at 40 Hz
+nearest 150 Hz (codes 14, 24 and 5) with 300 mV peak differential at 40 Hz
 from 10 kohm a side, and takes harmonics 2 to 9 over 8 periods after 0.1 s
 (measure/thd.py). The third harmonic is all of it, as the cubic model
 gives no even order.
@@ -629,7 +639,11 @@ Code sweep
 ~~~~~~~~~~
 
 ``make sweep`` runs all 32 codes on the model and on lpf_core extracted at
-the three corners (benches/model_records.toml, bench sweep). The model
+the three corners (benches/model_records.toml, bench sweep). It was not run
+again on this design: the figures and the plot below are from its last run,
+with only lpf_core and the transconductor drawn and the merged fingers
+without their count, which the model bench's 0.06 percent or less at codes
+0, 13 and 31 (Performance) now stands for. The model
 stays within 0.027 percent of the transistors at every code and corner.
 Each code step moves the cutoff by 1.3 to 3.9 percent (the binary legs
 against the fixed leg of 31 units), and the passband gain stays between
@@ -678,7 +692,7 @@ Transactions on Biomedical Engineering, 2003), at 72 beats a minute with an
 R wave of 150 mV. Baseline wander (30 mV at 0.15 Hz, 20 mV at 0.27 Hz),
 20 mV of 50 Hz mains, tones at 1.25, 1.9 and 2.7 kHz and 4 mV rms of seeded
 noise between 1 and 3 kHz are added. ``make ecg`` passes it through the
-model at tt (code 14, model cutoff 148.7 Hz) and measure/ecg_error.py
+model at tt (code 14, model cutoff 150.05 Hz) and measure/ecg_error.py
 compares the output with an ideal 150 Hz Butterworth of the same input,
 both limited to 0.5 to 100 Hz, after the first 2 s.
 
@@ -688,18 +702,16 @@ both limited to 0.5 to 100 Hz, after the first 2 s.
    * - ECG record (make ecg, model, tt)
      - Value
    * - In-band error, RMS (uV)
-     - 161.4
+     - 96.9
    * - In-band error against the ideal in-band output (%)
-     - 0.48
+     - 0.29
    * - In-band output, RMS (mV)
      - 33.6
    * - Simulation time of the 10 s record (s)
-     - 3.8
+     - 6.0
 
-Against an ideal Butterworth at the model's own 148.66 Hz the same record
-gives 0.29 percent (97.0 uV, ``python3 -m measure.ecg_error`` with
-``--cutoff 148.66`` on the folder of ``make ecg``), so the lower cutoff of
-code 14 accounts for the larger part of the error.
+The figures and the plot are from ``make ecg`` on this design, every analog
+cell extracted for the model's parameters.
 
 .. image:: ecg.png
 
@@ -789,7 +801,12 @@ faults check in CI.
 signoff's faults check caught all five in the clean-clone CI run named under
 Performance:
 
-@FAULTS_LIST@
+- stale_decision: 92 of 95 search cases fail.
+- short_degeneration: alpha rises to 41.0 to 42.0 percent over the corners.
+- half_bias_diode: alpha rises to 2.25 to 3.68 percent over the corners,
+  with the drawn bias cell rebuilt from the patched netlist.
+- uncrossed_gm2_inputs: LVS of lpf_core fails on gm2's mirror devices.
+- straight_latch: LVS of strongarm fails on the nets x and y.
 
 Simulation time
 ---------------
@@ -813,8 +830,10 @@ and signoff's netlist checks ahead of it another 1.2 minutes
 signoff's DRC of the drawn cells on two other cores for its first four
 minutes). That run was made before the comparator's pair went to an L of
 8 um and C_rep to 162 units. In the clean-clone CI runs named under
-Performance, with every core busy, each calibrate run took @calib_ci@
-minutes, so the bench's limit is 15 minutes.
+Performance, with every core busy, each calibrate run took 8.3 to 8.9
+minutes, so the bench's limit is 15 minutes. That CI run took 20.7 minutes
+in all on 8 cores (an earlier one, of commit 2ce97f7 with C_rep at 163
+units, 21.0 minutes).
 
 Merge check
 ~~~~~~~~~~~
@@ -863,7 +882,7 @@ replica is the same cell, so the trim takes this out of the cutoff.
 Open items
 ----------
 
-- The noise stretch row (50 uV) is missed at every corner (@noise_range@
+- The noise stretch row (50 uV) is missed at every corner (75.7 to 77.3
   uV).
 - The signed-off netlists keep every series resistor segment. signoff
   refuses the merged netlist whose segments carry the dropped contact heads

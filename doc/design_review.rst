@@ -227,7 +227,8 @@ table keeps each finding, what was done about it and the run that covers it.
      - medium
      - calibrate halved (R21); .ci/run caps the configurations at 8 jobs
        together.
-     - CI's duration on a clean clone, in the datasheet.
+     - CI's duration on a clean clone: 20.7 minutes (commit 42bb3b7, in the
+       datasheet).
    * - R26
      - Merging the degeneration resistor's segments into one drops 199
        contact heads, 2.1 percent of R, and widens the voltage across each

@@ -42,7 +42,7 @@ diagram except cal_search is drawn.
 Every transistor figure below is simulated with every analog cell extracted
 from its layout (Magic, capacitance only, parallel fingers merged with their
 finger count kept), and only the search logic and the kit's buffers around it
-are not drawn here. The figures come from @CIRUN@, which runs `signoff run` on
+are not drawn here. The figures come from the clean-clone CI run of commit 42bb3b7 (`.ci/run` with an empty HOME, which ran `signoff run signoff/larkgm.toml -j 6` and `signoff run signoff/lpf_core.toml -j 2` side by side), which runs `signoff run` on
 both configurations: signoff/larkgm.toml (the specification's rows) and
 signoff/lpf_core.toml (DRC, LVS and the rows of the drawn cells). The model
 rows use the Verilog-A model, whose parameters each bench measures on the
@@ -52,30 +52,41 @@ low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Cutoff after calibration (Hz) | 141 to 159 at tt, 132 to 168 at every corner | @fc_tt@ | @fc_ss@ | @fc_ff@ | all analog extracted |
-| Trimmed code | | @code_tt@ | @code_ss@ | @code_ff@ | all analog extracted |
+| Cutoff after calibration (Hz) | 141 to 159 at tt, 132 to 168 at every corner | 150.0 | 150.6 | 152.7 | all analog extracted |
+| Trimmed code | | 14 (14) | 24 (7) | 6 (6) | all analog extracted |
 | Calibration time (ms) | 10 or less | 7.31 | 7.31 | 7.31 | all analog extracted |
-| Transconductor alpha at 300 mV (%) | 1.5 or less | @alpha_tt@ | @alpha_ss@ | @alpha_ff@ | all analog extracted |
-| Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | @noise_tt@ | @noise_ss@ | @noise_ff@ | all analog extracted, .noise |
-| Output offset sigma, 30 samples (mV) | 8 or less at tt | @offset_tt@ | | | all analog extracted |
-| Supply current, replica off (uA) | 2.4 or less at tt | @idd_tt@ | @idd_ss@ | @idd_ff@ | all analog extracted |
-| CMFB phase margin, worst of three loops (deg) | 45 or more | @pm_tt@ | @pm_ss@ | @pm_ff@ | all analog extracted |
-| Output common-mode settling after power-up (ms) | 2 or less | @settle_tt@ | @settle_ss@ | @settle_ff@ | all analog extracted |
-| Comparator offset sigma, 30 samples (mV) | 1.0 or less at tt | @cmp_tt@ | | | all analog extracted |
+| Transconductor alpha at 300 mV (%) | 1.5 or less | 0.46 | 0.34 | 0.64 | all analog extracted |
+| Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | 76.6 | 77.3 | 75.7 | all analog extracted, .noise |
+| Output offset sigma, 30 samples (mV) | 8 or less at tt | 3.57 | | | all analog extracted |
+| Supply current, replica off (uA) | 2.4 or less at tt | 2.04 | 2.01 | 2.06 | all analog extracted |
+| CMFB phase margin, worst of three loops (deg) | 45 or more | 70.3 | 74.3 | 66.2 | all analog extracted |
+| Output common-mode settling after power-up (ms) | 2 or less | 0.91 | 1.21 | 0.73 | all analog extracted |
+| Comparator offset sigma, 30 samples (mV) | 1.0 or less at tt | 0.61 | | | all analog extracted |
 | DRC errors of the ten drawn cells (KLayout deck, Magic full rules) | 0 | 0 | | | layout |
 | LVS of the ten drawn cells | match | match | | | layout |
-| Model cutoff against transistors, codes 0, 13, 31 (%) | 3 or less | @model_tt@ | @model_ss@ | @model_ff@ | model and all analog extracted |
-| THD, 600 mVpp differential at 40 Hz (dB) | -46 or less (stretch) | @thd_tt@ | @thd_ss@ | @thd_ff@ | model |
+| Model cutoff against transistors, codes 0, 13, 31 (%) | 3 or less | 0.047 | 0.039 | 0.057 | model and all analog extracted |
+| THD, 600 mVpp differential at 40 Hz (dB) | -46 or less (stretch) | -56.9 | -59.4 | -53.8 | model |
 | Search bench failures, of cases | 0, of 32 or more | 0 of 95 | | | Verilator co-simulation around the model |
 | Reset test unknown output bits, of bits checked | 0, of 9 or more | 0 of 10 | | | Icarus, RTL |
 | Routing violations; setup and hold slack, slow and fast (ns) | 0; 0 or more, 5 % derate | 0; 24412, 0.565, 24413, 0.164 | | | OpenROAD, sky130hd |
 
 | Configuration | Verdict |
 |---|---|
-| signoff/larkgm.toml | @verdict_larkgm@ |
-| signoff/lpf_core.toml | @verdict_lpf@ |
+| signoff/larkgm.toml | SIGNOFF PASS |
+| signoff/lpf_core.toml | SIGNOFF PASS |
 
-@README_EXTRA@
+Over the four crossings of the supply, temperature and passive ranges the
+trimmed cutoff is 149.7 to 152.4 Hz, and the mean error of the three corners
+and four crossings is +0.73 percent (`make crossings`). Over 30 mismatch
+samples at ss_cold it is 149.03 Hz on average with a sigma of 1.61 Hz, at
+codes 23 and 24 (`make mismatch CORNERS=ss_cold`). With the code held after
+calibration, the cutoff moves by at most 6.3 percent from 150 Hz over 0 to
+70 C, and by 0.1 percent over the supply range (`make drift`). The comparator
+offset is 0.54 to 0.77 mV sigma over the corners (`make comparator`). Merging
+the degeneration resistor's segments keeps Gm within 0.03 percent
+(`make merge-check`), but signoff refuses that netlist, so the signed-off
+netlists keep every segment. All of these runs were made on this commit's
+design, with every analog cell extracted.
 
 The datasheet (doc/datasheet.rst) has the rest. Rows that are not met or not
 built yet are listed in signoff/pending, which CI prints.
@@ -91,9 +102,9 @@ make test         # measurement-script, model, netlist-merge, flow-report and se
 
 `.ci/run` installs what it needs, builds everything from source, runs
 `make test`, then `signoff run` on each configuration in signoff/ and prints
-signoff/pending. On a clean clone with an empty HOME it took 22.5 minutes
-on 8 cores (commit 02b81e3), with larkgm at SIGNOFF PASS and lpf_core at SIGNOFF OPEN (its
-two 'tool:' rows).
+signoff/pending. On a clean clone with an empty HOME it took 20.7 minutes
+on 8 cores (commit 42bb3b7), with both configurations at SIGNOFF PASS and
+signoff/pending empty.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off
 tool, which runs the benches at the corners, checks DRC and LVS of the
