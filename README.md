@@ -42,7 +42,7 @@ diagram except cal_search is drawn.
 Every transistor figure below is simulated with every analog cell extracted
 from its layout (Magic, capacitance only, parallel fingers merged with their
 finger count kept), and only the search logic and the kit's buffers around it
-are not drawn here. The figures come from the clean-clone CI run of commit 42bb3b7 (`.ci/run` with an empty HOME, which ran `signoff run signoff/larkgm.toml -j 6` and `signoff run signoff/lpf_core.toml -j 2` side by side), which runs `signoff run` on
+are not drawn here. The figures come from the clean-clone CI run of commit 42bb3b7 (`.ci/run` with an empty HOME, which ran `signoff run signoff/larkgm.toml -j 6` and `signoff run signoff/lpf_core.toml -j 2` side by side) on
 both configurations: signoff/larkgm.toml (the specification's rows) and
 signoff/lpf_core.toml (DRC, LVS and the rows of the drawn cells). The model
 rows use the Verilog-A model, whose parameters each bench measures on the
