@@ -844,6 +844,9 @@ fingers merged alone (what the configurations simulate), and Magic's own
 extraction. The series merge keeps the degeneration resistor as 20 merged
 segments, so each carries at most 14 mV at a 300 mV input, and makes each
 one longer by the contact heads and body ends that it replaces.
+The table comes from the three ``signoff sim`` runs that the target makes,
+each started on its own on this design's transconductor (its layout is the
+same in every commit of this change), and the two comparisons it prints.
 
 .. list-table::
    :header-rows: 1
