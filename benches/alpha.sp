@@ -24,7 +24,7 @@ rinn sourcen inn 10k
 
 * CELL UNDER TEST
 * vsense holds the outputs at a differential voltage while the CMFB sets their common mode
-xgm inp inn outp outn cmc pbias vdd code0 code1 code2 code3 code4 vdd 0 transconductor
+xgm inp inn outp outn cmc pbias vdd 0 code0 code1 code2 code3 code4 vdd 0 transconductor
 xcmfb outp outn vcm cmc pbias vdd vdd 0 cmfb
 vsense outp outn 0
 

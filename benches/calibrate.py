@@ -70,7 +70,7 @@ TRANSIENT = """calibrate transient
 .include {root}/spice/larkgm.spice
 .model cal_search_cosim d_cosim simulation="{library}"
 
-xdut vdd 0 inp inn outp outn vcm ibias vrefp vrefn clk en done code0 code1 code2 code3 code4 larkgm
+xdut vdd 0 inp inn outp outn vcm ibias vrefp vrefn clk en eeg done code0 code1 code2 code3 code4 larkgm
 
 {bench}
 * CLOCK AND ENABLE
@@ -78,6 +78,7 @@ vclock clocksource 0 pulse(0 {{vdd}} 0 5n 5n {half} {period})
 rclock clocksource clk 1k
 venable enablesource 0 pwl(0 0 {en_at} 0 {en_edge} {{vdd}})
 renable enablesource en 1k
+veeg eeg 0 0
 
 .save v(en) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe)
 + v(xdut.precharge) v(xdut.xcal.rop) v(xdut.xcal.ron) v(xdut.xcal.capa) v(xdut.xcal.capb)
@@ -134,7 +135,7 @@ AC = """calibrate cutoff at the trimmed code
 .include {root}/spice/filter.spice
 
 xbias ibias pbias vdd 0 bias
-xfilter inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd 0 filter
+xfilter inp inn outp outn vcm pbias 0 code0 code1 code2 code3 code4 vdd 0 filter
 {codes}
 {bench}
 .control

@@ -37,7 +37,7 @@ cloadn outn 0 2p
 
 * FILTER
 * lpf_core with its two CMFBs, wired as in the filter cell, with the breaks added
-xcore inp inn outp outn n1p n1n cmc1 cmc2 pbias code0 code1 code2 code3 code4 vdd 0 lpf_core
+xcore inp inn outp outn n1p n1n cmc1 cmc2 pbias 0 code0 code1 code2 code3 code4 vdd 0 lpf_core
 xcmfb1 n1p n1n vcm drive1 pbias vdd vdd 0 cmfb
 vbreak1 cmc1 drive1 dc 0 ac 0
 ibreak1 0 cmc1 dc 0 ac 0
@@ -51,7 +51,7 @@ ibreak2 0 cmc2 dc 0 ac 0
 * the outputs ramp slowly around it.
 vrefp vrefp 0 0.6
 vrefn vrefn 0 0.6
-xcal vrefp vrefn code0 code1 code2 code3 code4 vdd 0 0 vdd 0 vdd 0
+xcal vrefp vrefn code0 code1 code2 code3 code4 vdd 0 0 vdd 0 vdd 0 vdd 0
 + vcm pbias cmp drive3 cmcr vdd 0 calibrator
 vbreak3 cmcr drive3 dc 0 ac 0
 ibreak3 0 cmcr dc 0 ac 0

@@ -1,6 +1,7 @@
 larkgm supply current in operation with the replica off
 .param code = 13
 .param vdiff = 0
+.param eeg = 0
 .include benches/include/filter_fixture.spice
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.6
@@ -10,7 +11,7 @@ vvcm vcm 0 0.6
 * rep_en and chop low, chopn high. The operating point leaves the comparator's
 * output latch at its metastable middle, so one precharge and strobe set it
 * first, as the last trial does.
-xcal vrefp vrefn code0 code1 code2 code3 code4 0 vdd 0 vdd precharge prechargen strobe
+xcal vrefp vrefn code0 code1 code2 code3 code4 0 vdd 0 vdd precharge prechargen 0 vdd strobe
 + vcm pbias cmp cmcr cmcr vdd 0 calibrator
 vprecharge precharge_source 0 pwl(0 0 50u 0 50.005u {vdd} 150u {vdd} 150.005u 0)
 rprecharge precharge_source precharge 1k

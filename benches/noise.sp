@@ -1,6 +1,7 @@
 lpf_core output noise at the code nearest 150 Hz
 .param code = 13
 .param vdiff = 0
+.param eeg = 0
 .include benches/include/filter_fixture.spice
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.6

@@ -1,6 +1,7 @@
 lpf_core differential output offset at code 13, untrimmed
 .param code = 13
 .param vdiff = 0
+.param eeg = 0
 .include benches/include/filter_fixture.spice
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.6

@@ -1,6 +1,7 @@
 lpf_core output common mode after the supply ramp and after a vcm step
 .param code = 13
 .param vdiff = 0
+.param eeg = 0
 .param ramp = 100u
 .include benches/include/filter_fixture.spice
 

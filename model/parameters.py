@@ -48,7 +48,7 @@ rinp sourcep inp 10k noisy=0
 rinn sourcen inn 10k noisy=0
 
 * CELL UNDER TEST
-xgm inp inn outp outn cmc pbias vdd code0 code1 code2 code3 code4 vdd 0 transconductor
+xgm inp inn outp outn cmc pbias vdd 0 code0 code1 code2 code3 code4 vdd 0 transconductor
 xcmfb outp outn vcm cmc pbias vdd vdd 0 cmfb
 {output}
 

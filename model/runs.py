@@ -50,7 +50,7 @@ TRANSISTORS = """lpf_core AC response at the compared codes
 
 ibias ibias 0 100n
 xbias ibias pbias vdd 0 bias
-xfilter inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd 0 filter
+xfilter inp inn outp outn vcm pbias 0 code0 code1 code2 code3 code4 vdd 0 filter
 {bench}
 .control
 set wr_singlescale

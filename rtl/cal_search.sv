@@ -3,11 +3,13 @@ module cal_search (
   input  logic       clk,
   input  logic       en,         // low resets the search
   input  logic       cmp,        // high: replica Gm too large
+  input  logic       eeg,        // high selects the 75 Hz cutoff
   output logic [4:0] code,
   output logic       rep_en,
   output logic       precharge,
   output logic       chop,
   output logic       strobe,
+  output logic       mode,       // registered eeg, drives filter, replica and precharge
   output logic       done
 );
 
@@ -99,6 +101,9 @@ module cal_search (
       strobe    <= searching && phase_next == StrobePhase;
     end
   end
+
+  // MODE
+  always_ff @(posedge clk) mode <= eeg;
 
   // REPLICA ENABLE
   // Set by the same edge as armed, so the replica gets the whole settle window.

@@ -1,7 +1,7 @@
 * calibrator
 
 .subckt calibrator vrefp vrefn code0 code1 code2 code3 code4 rep_en rep_enn chop chopn
-+ precharge prechargen strobe vcm pbias cmp cmcr_drive cmcr vdd vss
++ precharge prechargen mode moden strobe vcm pbias cmp cmcr_drive cmcr vdd vss
 
 * REFERENCE TAPS
 xladder vrefp vrefn tapp tapn rep_en vdd vss ref_ladder
@@ -15,7 +15,7 @@ xchop_in4 tapp rin chop chopn vdd vss switch_tg
 * REPLICA
 * The CMFB output (cmcr_drive) and the source gate (cmcr) are separate ports so the
 * cmfb bench can break the loop between them. larkgm joins them.
-xreplica rip rin rop ron cmcr pbias rep_en code0 code1 code2 code3 code4 vdd vss transconductor
+xreplica rip rin rop ron cmcr pbias rep_en mode code0 code1 code2 code3 code4 vdd vss transconductor
 xcmfbr rop ron vcm cmcr_drive pbias rep_en vdd vss cmfb
 
 * OUTPUT CHOP

@@ -5,18 +5,18 @@
 * side), sized for noise. Each node's source gates (cmc1, cmc2) are ports, so
 * its CMFB sits one level up.
 
-.subckt lpf_core inp inn outp outn n1p n1n cmc1 cmc2 pbias code0 code1 code2 code3 code4 vdd vss
+.subckt lpf_core inp inn outp outn n1p n1n cmc1 cmc2 pbias eeg code0 code1 code2 code3 code4 vdd vss
 
 * NODE 1
 * gm1 from the input, gm2 from the output with its sign reversed
-xgm1 inp inn n1p n1n cmc1 pbias vdd code0 code1 code2 code3 code4 vdd vss transconductor
-xgm2 outn outp n1p n1n cmc1 pbias vdd code0 code1 code2 code3 code4 vdd vss transconductor
+xgm1 inp inn n1p n1n cmc1 pbias vdd eeg code0 code1 code2 code3 code4 vdd vss transconductor
+xgm2 outn outp n1p n1n cmc1 pbias vdd eeg code0 code1 code2 code3 code4 vdd vss transconductor
 xc1 n1p n1n vss integrator_c1
 
 * OUTPUT NODE
 * gm3 from node 1, gm4 from its own outputs as a damping load
-xgm3 n1p n1n outp outn cmc2 pbias vdd code0 code1 code2 code3 code4 vdd vss transconductor
-xgm4 outn outp outp outn cmc2 pbias vdd code0 code1 code2 code3 code4 vdd vss transconductor
+xgm3 n1p n1n outp outn cmc2 pbias vdd eeg code0 code1 code2 code3 code4 vdd vss transconductor
+xgm4 outn outp outp outn cmc2 pbias vdd eeg code0 code1 code2 code3 code4 vdd vss transconductor
 xc2 outp outn vss integrator_c2
 
 .ends

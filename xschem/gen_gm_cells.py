@@ -23,6 +23,7 @@ DIODE_UNITS = 100       # Gm of 74 nS at code 13 for C1 = 112 pF, C2 = 56 pF
 FIXED_UNITS = 31
 R_SEGMENTS, R_LENGTH = 200, 24.8  # 4.65 Mohm of 0.35 um res_high_po with its 200 heads, as drawn
 CMFB_R_SEGMENTS, CMFB_R_LENGTH = 98, 90.93  # 8.96 Mohm of 0.35 um res_high_po with its 98 heads, as drawn
+SWITCH_W = 4            # 75 nA through a few kohm, far below the diode's 1 / gm
 MILLER = 27             # side of each square MIM from an output to cmc, um (1.5 pF)
 
 
@@ -121,7 +122,7 @@ def ports(sheet, pins):
 def transconductor():
     sheet = Schematic()
     left = [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("cmc", "in"),
-            ("pbias", "in"), ("en", "in")]
+            ("pbias", "in"), ("en", "in"), ("eeg", "in")]
     right = [(f"code{k}", "in") for k in range(5)] + [("vdd", "inout"), ("vss", "inout")]
     ports(sheet, left + right)
 
@@ -141,6 +142,14 @@ def transconductor():
         for part in range(4):
             sheet.mos("n", f"MD{side.upper()}{part + 1}", UNIT_W * DIODE_UNITS / 4, UNIT_L,
                       f"d{side}", f"d{side}", "ns", "vss")
+
+    sheet.at(0, 50)
+    sheet.note("EEG: an equal second diode joins each side, so every leg carries half its current")
+    for side in "pn":
+        for part in range(4):
+            sheet.mos("n", f"MDE{side.upper()}{part + 1}", UNIT_W * DIODE_UNITS / 4, UNIT_L,
+                      f"d{side}e", f"d{side}e", "ns", "vss")
+        sheet.mos("n", f"MW{side.upper()}", SWITCH_W, 0.5, f"d{side}", "eeg", f"d{side}e", "vss")
 
     sheet.at(0, 200)
     sheet.note("legs: fixed 31 units, binary 1 to 16 units, weak inversion, 50 um2 a unit")

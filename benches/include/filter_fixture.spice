@@ -1,5 +1,5 @@
 * the filter with its bias cell, bench sources and the ADC load
-* needs .param code and vdiff, and the vdd and vcm sources, in the deck
+* needs .param code, vdiff and eeg (0 or 1), and the vdd and vcm sources, in the deck
 
 .include spice/filter.spice
 
@@ -29,4 +29,5 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 xbias ibias pbias vdd 0 bias
-xfilter inp inn outp outn vcm pbias code0 code1 code2 code3 code4 vdd 0 filter
+veeg eeg 0 {vdd * eeg}
+xfilter inp inn outp outn vcm pbias eeg code0 code1 code2 code3 code4 vdd 0 filter
