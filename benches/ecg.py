@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""A 10 s ECG-like record through the model filter at the code nearest 150 Hz."""
+"""10 s records through the model filter: ECG-like at the code nearest 150 Hz, EEG-like in EEG mode nearest 75 Hz."""
 
 import subprocess
 import sys
@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.ecg_error import ecg_error, read_input  # noqa: E402
 from measure.table import MeasureError, read_table  # noqa: E402
-from model.runs import characterise, environment, nearest_code, run_model, run_model_transient  # noqa: E402
+from model.runs import CUTOFFS, characterise, environment, nearest_code, run_model, run_model_transient  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SECONDS = 10.0
@@ -23,33 +23,49 @@ arecord %v([diff]) record
 """
 
 
+# RECORDS
+# An EEG channel's band ends at beta (30 Hz), so its in-band error is taken up to 40 Hz.
+RECORDS = {
+    "ecg": ("ecg_record.py", 0.5, 100.0),
+    "eeg": ("eeg_record.py", 0.5, 40.0),
+}
+
+
+def through_model(mode, header, netlist, vdd, workdir, nodes, card):
+    script, low, high = RECORDS[mode]
+    record = workdir / f"{mode}.pwl"
+    made = subprocess.run([sys.executable, str(ROOT / "model" / script), str(record),
+                           "--seconds", str(SECONDS), "--rate", str(RATE)], capture_output=True, text=True)
+    if made.returncode:
+        raise MeasureError(f"{script} failed: {made.stderr.strip()}")
+    cutoffs, _ = run_model(range(32), card, nodes, vdd, workdir, stem=f"model_{mode}_code", mode=mode)
+    code = nearest_code(cutoffs, CUTOFFS[mode])
+    table, seconds = run_model_transient(code, card, nodes, vdd, workdir, SOURCE.format(record=record),
+                                         step=f"{1 / RATE:.6g}", stop=SECONDS, stem=mode, mode=mode)
+    input_time, input_value = read_input(record, "vin")
+    data = read_table(table, ["time", "vout"])
+    error, signal = ecg_error(input_time, input_value, data["time"], data["vout"], rate=RATE, cutoff=CUTOFFS[mode],
+                              low=low, high=high)
+    return error, signal, code, cutoffs[code][0], seconds
+
+
 def main():
     try:
         header, netlist, workdir, vdd = environment()
-        record = workdir / "ecg.pwl"
-        made = subprocess.run([sys.executable, str(ROOT / "model" / "ecg_record.py"), str(record),
-                               "--seconds", str(SECONDS), "--rate", str(RATE)], capture_output=True, text=True)
-        if made.returncode:
-            raise MeasureError(f"ecg_record failed: {made.stderr.strip()}")
         _, nodes, card = characterise(header, netlist, vdd, workdir)
-        cutoffs, _ = run_model(range(32), card, nodes, vdd, workdir, stem="model_code")
-        code = nearest_code(cutoffs)
-        table, seconds = run_model_transient(code, card, nodes, vdd, workdir, SOURCE.format(record=record),
-                                             step=f"{1 / RATE:.6g}", stop=SECONDS, stem="ecg")
-        input_time, input_value = read_input(record, "vin")
-        data = read_table(table, ["time", "vout"])
-        error, signal = ecg_error(input_time, input_value, data["time"], data["vout"], rate=RATE)
+        results = {mode: through_model(mode, header, netlist, vdd, workdir, nodes, card) for mode in RECORDS}
     except MeasureError as error:
         print(f"ecg: {error}", file=sys.stderr)
         return 1
 
-    print(f"ecg_error_pct = {100 * error / signal:.4g}")
-    print(f"ecg_error_uv = {error * 1e6:.4g}")
-    print(f"ecg_signal_mv = {signal * 1e3:.4g}")
-    print(f"code = {code}")
-    print(f"fc_model_hz = {cutoffs[code][0]:.5g}")
+    for mode, (error, signal, code, cutoff, seconds) in results.items():
+        print(f"{mode}_error_pct = {100 * error / signal:.4g}")
+        print(f"{mode}_error_uv = {error * 1e6:.4g}")
+        print(f"{mode}_signal_mv = {signal * 1e3:.4g}")
+        print(f"{mode}_code = {code}")
+        print(f"{mode}_fc_model_hz = {cutoff:.5g}")
+        print(f"{mode}_simulation_seconds = {seconds:.4g}")
     print(f"record_seconds = {SECONDS:g}")
-    print(f"simulation_seconds = {seconds:.4g}")
     return 0
 
 

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""The Verilog-A model of the filter against lpf_core at one corner.
+"""The Verilog-A model of the filter against lpf_core at one corner, in both modes.
 
 The transconductor's Gm and gout at all 32 codes, its alpha and its noise
-come from transistor runs of the netlist that signoff gives, and so do the
-node capacitances. The model filter and lpf_core then run the same AC bench
-at codes 0, 13 and 31, and fc_error_pct is the worst disagreement of their
-cutoffs.
+come from transistor runs of the netlist that signoff gives, in each mode,
+and so do the node capacitances. The model filter and lpf_core then run the
+same AC bench at codes 0, 13 and 31 in each mode, and fc_error_pct (ECG)
+and fc_error_eeg_pct are the worst disagreements of their cutoffs.
 """
 
 import math
@@ -17,39 +17,57 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.netlist_kind import cell_kind  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 from model import parameters  # noqa: E402
-from model.runs import characterise, environment, nearest_code, run_model, run_model_noise, run_transistors  # noqa: E402
+from model.parameters import MODES  # noqa: E402
+from model.runs import (CUTOFFS, characterise, environment, nearest_code, run_model,  # noqa: E402
+                        run_model_noise, run_transistors)
 
 COMPARED_CODES = (0, 13, 31)
+
+
+def compare(mode, header, netlist, vdd, workdir, card, nodes):
+    """Cutoffs of model and transistors at the compared codes, and the model's noise at the code nearest the target."""
+    model, _ = run_model(COMPARED_CODES, card, nodes, vdd, workdir, stem=f"model_{mode}", mode=mode)
+    every_code, _ = run_model(range(32), card, nodes, vdd, workdir, stem=f"model_{mode}_code", mode=mode)
+    noise_code = nearest_code(every_code, CUTOFFS[mode])
+    noise = run_model_noise(noise_code, card, nodes, vdd, workdir, stem=f"model_noise_{mode}", mode=mode)
+    transistors, _ = run_transistors(COMPARED_CODES, header, netlist, vdd, workdir, stem=f"transistors_{mode}",
+                                     mode=mode)
+    return model, transistors, noise_code, noise
+
+
+def report(mode, block, model, transistors, noise_code, noise):
+    suffix = "" if mode == "ecg" else "_eeg"
+    errors = {code: 100 * (model[code][0] / transistors[code][0] - 1) for code in COMPARED_CODES}
+    for code in COMPARED_CODES:
+        print(f"fc_transistors{suffix}_hz_code{code} = {transistors[code][0]:.5g}")
+        print(f"fc_model{suffix}_hz_code{code} = {model[code][0]:.5g}")
+        print(f"fc_error{suffix}_pct_code{code} = {errors[code]:.4g}")
+    print(f"fc_error{suffix}_pct = {max(abs(error) for error in errors.values()):.4g}")
+    print(f"gm{suffix}_ns_code13 = {block['gm'][13] * 1e9:.5g}")
+    print(f"gm_gout{suffix}_db_min = {min(20 * math.log10(g / o) for g, o in zip(block['gm'], block['gout'])):.4g}")
+    print(f"alpha{suffix}_pct = {100 * block['alpha']:.4g}")
+    print(f"tau{suffix}_us = {block['tau'] * 1e6:.4g}")
+    print(f"noise_white{suffix}_nv = {math.sqrt(block['noise_white']) * 1e9:.4g}")
+    print(f"noise_flicker{suffix}_1hz_nv = {math.sqrt(block['noise_flicker']) * 1e9:.4g}")
+    print(f"vn{suffix}_uv_model = {noise * 1e6:.4g}")
+    print(f"noise_code{suffix}_model = {noise_code}")
 
 
 def main():
     try:
         header, netlist, workdir, vdd = environment()
         kind = cell_kind(Path(netlist).read_text(errors="replace"), "lpf_core")
-        block, nodes, card = characterise(header, netlist, vdd, workdir)
-        model, _ = run_model(COMPARED_CODES, card, nodes, vdd, workdir)
-        every_code, _ = run_model(range(32), card, nodes, vdd, workdir, stem="model_code")
-        noise_code = nearest_code(every_code)
-        noise = run_model_noise(noise_code, card, nodes, vdd, workdir)
-        transistors, _ = run_transistors(COMPARED_CODES, header, netlist, vdd, workdir)
+        blocks, nodes, card = characterise(header, netlist, vdd, workdir)
+        results = {mode: compare(mode, header, netlist, vdd, workdir, card, nodes) for mode in MODES}
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    errors = {code: 100 * (model[code][0] / transistors[code][0] - 1) for code in COMPARED_CODES}
-    for code in COMPARED_CODES:
-        print(f"fc_transistors_hz_code{code} = {transistors[code][0]:.5g}")
-        print(f"fc_model_hz_code{code} = {model[code][0]:.5g}")
-        print(f"fc_error_pct_code{code} = {errors[code]:.4g}")
-    print(f"fc_error_pct = {max(abs(error) for error in errors.values()):.4g}")
-    print(f"gm_ns_code13 = {block['gm'][13] * 1e9:.5g}")
-    print(f"gm_gout_db_min = {min(20 * math.log10(g / o) for g, o in zip(block['gm'], block['gout'])):.4g}")
-    print(f"alpha_pct = {100 * block['alpha']:.4g}")
-    print(f"tau_us = {block['tau'] * 1e6:.4g}")
-    print(f"noise_white_nv = {math.sqrt(block['noise_white']) * 1e9:.4g}")
-    print(f"noise_flicker_1hz_nv = {math.sqrt(block['noise_flicker']) * 1e9:.4g}")
-    print(f"vn_uv_model = {noise * 1e6:.4g}")
-    print(f"noise_code_model = {noise_code}")
+    for mode in MODES:
+        report(mode, blocks[mode], *results[mode])
+    gm_ratio = [eeg / ecg for ecg, eeg in zip(blocks["ecg"]["gm"], blocks["eeg"]["gm"])]
+    print(f"gm_ratio_eeg_min = {min(gm_ratio):.5g}")
+    print(f"gm_ratio_eeg_max = {max(gm_ratio):.5g}")
     print(f"c1_pf = {parameters.effective_differential(nodes, '1') * 1e12:.5g}")
     print(f"c2_pf = {parameters.effective_differential(nodes, '2') * 1e12:.5g}")
     print(f"lpf_core_extracted = {1 if kind == 'extracted' else 0}")

@@ -24,7 +24,7 @@ PERIODS = 8
 def main():
     try:
         header, netlist, workdir, vdd = environment()
-        block, nodes, card = characterise(header, netlist, vdd, workdir)
+        blocks, nodes, card = characterise(header, netlist, vdd, workdir)
         cutoffs, _ = run_model(range(32), card, nodes, vdd, workdir, stem="model_code")
         code = nearest_code(cutoffs)
         source = f"vdiff diff 0 sin(0 {AMPLITUDE} {FUNDAMENTAL})"
@@ -43,7 +43,7 @@ def main():
     print(f"output_amplitude_v = {output[0]:.4g}")
     print(f"code = {code}")
     print(f"fc_model_hz = {cutoffs[code][0]:.5g}")
-    print(f"alpha_pct = {100 * block['alpha']:.4g}")
+    print(f"alpha_pct = {100 * blocks['ecg']['alpha']:.4g}")
     return 0
 
 

@@ -6,40 +6,46 @@ from pathlib import Path
 CODES = 32
 
 HEAD = """\
-// Behavioural model of the linearized transconductor, with Gm and gout for each code.
+// Behavioural model of the linearized transconductor, with Gm and gout for each code in each mode.
 // Typed out by model/gen_transconductor_va.py: edit that script, not this file.
 `include "disciplines.vams"
 
-module transconductor_model(inp, inn, outp, outn, cm, code0, code1, code2, code3, code4);
+module transconductor_model(inp, inn, outp, outn, cm, eeg, code0, code1, code2, code3, code4);
   inout inp, inn, outp, outn, cm;
-  input code0, code1, code2, code3, code4;
-  electrical inp, inn, outp, outn, cm, code0, code1, code2, code3, code4;
+  input eeg, code0, code1, code2, code3, code4;
+  electrical inp, inn, outp, outn, cm, eeg, code0, code1, code2, code3, code4;
   electrical lag;
 
-  // TRANSCONDUCTANCE AND OUTPUT CONDUCTANCE PER CODE
 """
 
 TAIL = """
-  // LINEARITY, NOISE, COMMON MODE
-  parameter real alpha = 0 from [0:0.5);          // Gm loss at vref, as a fraction
-  parameter real vref = 0.3 from (0:inf);
-  parameter real tau = 0 from [0:inf);            // mirror pole, s
-  parameter real noise_white = 0 from [0:inf);    // input-referred, V^2/Hz
-  parameter real noise_flicker = 0 from [0:inf);  // input-referred at 1 Hz, V^2/Hz
+  // COMMON MODE AND CONTROLS
+  parameter real vref = 0.3 from (0:inf);         // input at which alpha is given
   parameter real gcm = 1e-6 from (0:inf);         // common-mode hold of the CMFB
-  parameter real vth = 0.9;                       // code-bit threshold
+  parameter real vth = 0.9;                       // code-bit and mode threshold
 
   integer code;
-  real gm, gout, vin;
+  real gm, gout, alpha, tau, noise_white, noise_flicker, vin;
 
   analog begin
     code = (V(code0) > vth) + 2 * (V(code1) > vth) + 4 * (V(code2) > vth)
          + 8 * (V(code3) > vth) + 16 * (V(code4) > vth);
 
-    case (code)
-{cases}
-      default: begin gm = gm0; gout = gout0; end
-    endcase
+    if (V(eeg) > vth) begin
+      case (code)
+{eeg_cases}
+        default: begin gm = gm_eeg0; gout = gout_eeg0; end
+      endcase
+      alpha = alpha_eeg; tau = tau_eeg;
+      noise_white = noise_white_eeg; noise_flicker = noise_flicker_eeg;
+    end else begin
+      case (code)
+{ecg_cases}
+        default: begin gm = gm_ecg0; gout = gout_ecg0; end
+      endcase
+      alpha = alpha_ecg; tau = tau_ecg;
+      noise_white = noise_white_ecg; noise_flicker = noise_flicker_ecg;
+    end
 
     // vin through the mirror pole, 1 / (1 + s tau)
     I(lag) <+ V(lag) - V(inp, inn);
@@ -61,12 +67,27 @@ TAIL = """
 endmodule
 """
 
+MODES = ("ecg", "eeg")
+
+
+def mode_parameters(mode):
+    lines = [f"  // {mode.upper()} MODE"]
+    lines += [f"  parameter real gm_{mode}{code} = 37.3e-9 from (0:inf);" for code in range(CODES)]
+    lines += [f"  parameter real gout_{mode}{code} = 0 from [0:inf);" for code in range(CODES)]
+    lines += [f"  parameter real alpha_{mode} = 0 from [0:0.5);      // Gm loss at vref, as a fraction",
+              f"  parameter real tau_{mode} = 0 from [0:inf);        // mirror pole, s",
+              f"  parameter real noise_white_{mode} = 0 from [0:inf);    // input-referred, V^2/Hz",
+              f"  parameter real noise_flicker_{mode} = 0 from [0:inf);  // input-referred at 1 Hz, V^2/Hz"]
+    return "\n".join(lines) + "\n"
+
+
+def cases(mode):
+    return "\n".join(f"        {code}: begin gm = gm_{mode}{code}; gout = gout_{mode}{code}; end" for code in range(CODES))
+
 
 def main():
-    parameters = [f"  parameter real gm{code} = 37.3e-9 from (0:inf);" for code in range(CODES)]
-    parameters += [f"  parameter real gout{code} = 0 from [0:inf);" for code in range(CODES)]
-    cases = [f"      {code}: begin gm = gm{code}; gout = gout{code}; end" for code in range(CODES)]
-    text = HEAD + "\n".join(parameters) + "\n" + TAIL.replace("{cases}", "\n".join(cases))
+    text = HEAD + "\n".join(mode_parameters(mode) for mode in MODES)
+    text += TAIL.replace("{ecg_cases}", cases("ecg")).replace("{eeg_cases}", cases("eeg"))
     (Path(__file__).resolve().parent / "transconductor.va").write_text(text)
 
 

@@ -48,7 +48,8 @@ rinp sourcep inp 10k noisy=0
 rinn sourcen inn 10k noisy=0
 
 * CELL UNDER TEST
-xgm inp inn outp outn cmc pbias vdd 0 code0 code1 code2 code3 code4 vdd 0 transconductor
+veeg eeg 0 {eeg_level}
+xgm inp inn outp outn cmc pbias vdd eeg code0 code1 code2 code3 code4 vdd 0 transconductor
 xcmfb outp outn vcm cmc pbias vdd vdd 0 cmfb
 {output}
 
@@ -75,6 +76,15 @@ ac lin 1 1000 1000
 
 
 # SPICE TEXT
+MODES = ("ecg", "eeg")
+
+
+def mode_level(mode, vdd):
+    """Level of the eeg pin: low for ECG, high for EEG."""
+    if mode not in MODES:
+        raise MeasureError(f"mode '{mode}' is neither ecg nor eeg")
+    return vdd if mode == "eeg" else 0.0
+
 
 def code_levels(code, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
@@ -137,14 +147,16 @@ def noise_steps(vdd):
 
 # TRANSCONDUCTOR
 
-def transconductor(header, netlist, vdd, workdir):
-    """Gm and gout for each code; alpha, the mirror pole and input-referred noise at the middle code."""
-    common = dict(header=header, netlist=netlist, vdd=vdd)
+def transconductor(header, netlist, vdd, workdir, mode="ecg"):
+    """Gm and gout for each code; alpha, the mirror pole and input-referred noise at the middle code, in one mode."""
+    common = dict(header=header, netlist=netlist, vdd=vdd, eeg_level=mode_level(mode, vdd))
     names = [f"gm{code}" for code in range(CODES)] + [f"gout{code}" for code in range(CODES)]
     names += ["alpha_pos", "alpha_neg", "tau"]
-    text = run_deck(TRANSCONDUCTOR.format(output=SHORT, steps=sweep_steps(vdd), **common), "transconductor", workdir)
+    text = run_deck(TRANSCONDUCTOR.format(output=SHORT, steps=sweep_steps(vdd), **common), f"transconductor_{mode}",
+                    workdir)
     swept = read_results(text, names)
-    text = run_deck(TRANSCONDUCTOR.format(output=LOAD, steps=noise_steps(vdd), **common), "transconductor_noise", workdir)
+    text = run_deck(TRANSCONDUCTOR.format(output=LOAD, steps=noise_steps(vdd), **common),
+                    f"transconductor_noise_{mode}", workdir)
     noise = read_results(text, ["input_low", "input_high"])
 
     gm = [swept[f"gm{code}"] for code in range(CODES)]
@@ -192,20 +204,32 @@ def logical_lines(text):
 
 
 def read_subcircuits(text):
-    """Every .subckt of a netlist as (ports, element lines), names in lower case."""
-    subcircuits = {}
+    """Every .subckt of a netlist as (ports, element lines), names in lower case.
+
+    A schematic netlist repeats a leaf under each parent that holds it. ngspice
+    keeps the first definition, so an equal repeat is dropped, and a repeat
+    that differs is an error.
+    """
+    definitions = []
     current = None
     for line in logical_lines(text.lower()):
         words = line.split()
         if words[0] == ".subckt":
             ports = [word for word in words[2:] if "=" not in word]
-            current = subcircuits.setdefault(words[1], (ports, []))
-            if current[1]:
-                raise MeasureError(f"subcircuit {words[1]} is defined twice")
+            current = (words[1], ports, [])
+            definitions.append(current)
         elif words[0] == ".ends":
             current = None
         elif current is not None:
-            current[1].append(words)
+            current[2].append(words)
+
+    subcircuits = {}
+    for name, ports, elements in definitions:
+        if name in subcircuits:
+            if subcircuits[name] != (ports, elements):
+                raise MeasureError(f"subcircuit {name} is defined twice, differently")
+            continue
+        subcircuits[name] = (ports, elements)
     return subcircuits
 
 
@@ -301,11 +325,17 @@ def node_capacitances(header, netlist, workdir):
 
 # MODEL CARD
 
-def model_card(parameters, name="transconductor_card"):
-    fields = [f"gm{code}={value:.6e}" for code, value in enumerate(parameters["gm"])]
-    fields += [f"gout{code}={value:.6e}" for code, value in enumerate(parameters["gout"])]
-    fields += [f"alpha={parameters['alpha']:.6e}", f"vref={ALPHA_INPUT}", f"tau={parameters['tau']:.6e}",
-               f"noise_white={parameters['noise_white']:.6e}", f"noise_flicker={parameters['noise_flicker']:.6e}"]
+def model_card(blocks, name="transconductor_card"):
+    """Model card with the parameters of each mode, from BLOCKS = {mode: transconductor figures}."""
+    missing = [mode for mode in MODES if mode not in blocks]
+    if missing:
+        raise MeasureError(f"the model card needs figures of every mode, {', '.join(missing)} missing")
+    fields = [f"vref={ALPHA_INPUT}"]
+    for mode in MODES:
+        block = blocks[mode]
+        fields += [f"gm_{mode}{code}={value:.6e}" for code, value in enumerate(block["gm"])]
+        fields += [f"gout_{mode}{code}={value:.6e}" for code, value in enumerate(block["gout"])]
+        fields += [f"{name}_{mode}={block[name]:.6e}" for name in ("alpha", "tau", "noise_white", "noise_flicker")]
     lines = [f".model {name} transconductor_model"]
     lines += ["+ " + " ".join(fields[start:start + 4]) for start in range(0, len(fields), 4)]
     return "\n".join(lines) + "\n"

@@ -13,9 +13,10 @@ from model import parameters
 ROOT = Path(__file__).resolve().parent.parent
 
 BENCH = """\
-* SUPPLY AND CODE
+* SUPPLY, MODE AND CODE
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.6
+veeg eeg 0 {eeg_level}
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
@@ -50,7 +51,7 @@ TRANSISTORS = """lpf_core AC response at the compared codes
 
 ibias ibias 0 100n
 xbias ibias pbias vdd 0 bias
-xfilter inp inn outp outn vcm pbias 0 code0 code1 code2 code3 code4 vdd 0 filter
+xfilter inp inn outp outn vcm pbias eeg code0 code1 code2 code3 code4 vdd 0 filter
 {bench}
 .control
 set wr_singlescale
@@ -67,7 +68,7 @@ pre_osdi {library}
 .include {card}
 .include {root}/model/lpf_model.spice
 
-xfilter inp inn outp outn vcm code0 code1 code2 code3 code4 lpf_model {capacitances}
+xfilter inp inn outp outn vcm eeg code0 code1 code2 code3 code4 lpf_model {capacitances}
 {bench}
 .control
 set wr_singlescale
@@ -87,11 +88,12 @@ pre_osdi {library}
 
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.6
+veeg eeg 0 {eeg_level}
 {codes}
 {input}
 cloadp outp 0 2p
 cloadn outn 0 2p
-xfilter inp inn outp outn vcm code0 code1 code2 code3 code4 lpf_model {capacitances}
+xfilter inp inn outp outn vcm eeg code0 code1 code2 code3 code4 lpf_model {capacitances}
 {models}
 .control
 tran {step} {stop}
@@ -122,25 +124,29 @@ def cutoffs(workdir, stem, codes):
     return found
 
 
-def write_card(block, nodes, workdir):
+def write_card(blocks, nodes, workdir):
     card = workdir / "transconductor_card.spice"
-    card.write_text("* transconductor model card from this run's transistor sweeps\n"
-                    + parameters.model_card(block)
+    card.write_text("* transconductor model card from this run's transistor sweeps in both modes\n"
+                    + parameters.model_card(blocks)
                     + f"* node capacitances: {parameters.capacitance_parameters(nodes)}\n")
     return card
 
 
-def run_model(codes, card, nodes, vdd, workdir, stem="model"):
+def bench(vdd, mode):
+    return BENCH.format(vdd=vdd, eeg_level=parameters.mode_level(mode, vdd))
+
+
+def run_model(codes, card, nodes, vdd, workdir, stem="model", mode="ecg"):
     started = time.monotonic()
     run_deck(MODEL.format(library=parameters.osdi_library(), card=card, root=ROOT,
-                          capacitances=parameters.capacitance_parameters(nodes), bench=BENCH.format(vdd=vdd),
+                          capacitances=parameters.capacitance_parameters(nodes), bench=bench(vdd, mode),
                           steps=ac_steps(codes, vdd, workdir, stem)), stem, workdir)
     return cutoffs(workdir, stem, codes), time.monotonic() - started
 
 
-def run_transistors(codes, header, netlist, vdd, workdir, stem="transistors"):
+def run_transistors(codes, header, netlist, vdd, workdir, stem="transistors", mode="ecg"):
     started = time.monotonic()
-    run_deck(TRANSISTORS.format(header=header, netlist=netlist, root=ROOT, bench=BENCH.format(vdd=vdd),
+    run_deck(TRANSISTORS.format(header=header, netlist=netlist, root=ROOT, bench=bench(vdd, mode),
                                 steps=ac_steps(codes, vdd, workdir, stem)), stem, workdir)
     return cutoffs(workdir, stem, codes), time.monotonic() - started
 
@@ -154,21 +160,26 @@ def environment():
 
 
 def characterise(header, netlist, vdd, workdir):
-    block = parameters.transconductor(header, netlist, vdd, workdir)
+    """The transconductor in both modes and the node capacitances, and the model card made from them."""
+    blocks = {mode: parameters.transconductor(header, netlist, vdd, workdir, mode) for mode in parameters.MODES}
     nodes = parameters.node_capacitances(header, netlist, workdir)
-    return block, nodes, write_card(block, nodes, workdir)
+    return blocks, nodes, write_card(blocks, nodes, workdir)
 
 
-def run_model_transient(code, card, nodes, vdd, workdir, source, step, stop, models="", stem="transient"):
+def run_model_transient(code, card, nodes, vdd, workdir, source, step, stop, models="", stem="transient", mode="ecg"):
     """The model filter at one code with a differential source on node diff; vin and vout go to STEM.txt."""
     table = workdir / f"{stem}.txt"
     codes = "\n".join(f"vcode{bit} code{bit} 0 {level}" for bit, level in enumerate(parameters.code_levels(code, vdd)))
     started = time.monotonic()
     run_deck(MODEL_TRANSIENT.format(library=parameters.osdi_library(), card=card, root=ROOT, vdd=vdd, codes=codes,
+                                    eeg_level=parameters.mode_level(mode, vdd),
                                     input=TRANSIENT_INPUT.format(source=source), models=models,
                                     capacitances=parameters.capacitance_parameters(nodes), step=step, stop=stop,
                                     table=table), stem, workdir)
     return table, time.monotonic() - started
+
+
+CUTOFFS = {"ecg": 150.0, "eeg": 75.0}
 
 
 def nearest_code(cutoffs_by_code, target=150.0):
@@ -178,12 +189,12 @@ def nearest_code(cutoffs_by_code, target=150.0):
     return min(cutoffs_by_code, key=lambda code: (abs(cutoffs_by_code[code][0] - target), code))
 
 
-def run_model_noise(code, card, nodes, vdd, workdir, stem="model_noise"):
+def run_model_noise(code, card, nodes, vdd, workdir, stem="model_noise", mode="ecg"):
     """Integrated output noise of the model filter from 0.5 Hz to 1 kHz, in volts."""
     steps = "\n".join([parameters.alter_code(code, vdd), "noise v(outp, outn) vinp dec 20 0.5 1k 1",
                         "print onoise_total"])
     text = run_deck(MODEL.format(library=parameters.osdi_library(), card=card, root=ROOT,
-                                 capacitances=parameters.capacitance_parameters(nodes), bench=BENCH.format(vdd=vdd),
+                                 capacitances=parameters.capacitance_parameters(nodes), bench=bench(vdd, mode),
                                  steps=steps), stem, workdir)
     return read_results(text, ["onoise_total"])["onoise_total"]
 

@@ -49,9 +49,18 @@ def test_effective_differential_puts_the_sides_in_series():
 def test_missing_cell_and_duplicate_definition_fail():
     with pytest.raises(MeasureError):
         parameters.capacitors(parameters.read_subcircuits(".subckt other a b\n.ends\n"), "lpf_core")
-    twice = (CASES / "lpf_core_caps.spice").read_text() * 2
+    text = (CASES / "lpf_core_caps.spice").read_text()
+    changed = text.replace(".ends", "Cextra n1p n1n 1p\n.ends", 1)
+    assert changed != text
     with pytest.raises(MeasureError):
-        parameters.read_subcircuits(twice)
+        parameters.read_subcircuits(text + changed)
+    with pytest.raises(MeasureError):
+        parameters.read_subcircuits(changed + text)
+
+
+def test_an_equal_repeat_is_read_once_as_ngspice_does():
+    text = (CASES / "lpf_core_caps.spice").read_text()
+    assert parameters.read_subcircuits(text * 2) == parameters.read_subcircuits(text)
 
 
 def test_a_node_without_its_floating_capacitor_fails(monkeypatch, tmp_path):
@@ -89,16 +98,37 @@ def test_noise_that_rises_with_frequency_fails():
 
 # MODEL CARD AND CODE
 
-def test_model_card_carries_every_code():
-    block = {"gm": [1e-9 * (31 + code) for code in range(32)], "gout": [1e-12] * 32, "alpha": 0.004,
-             "tau": 9e-6, "noise_white": 1e-12, "noise_flicker": 1e-10}
-    card = parameters.model_card(block)
+def test_model_card_carries_every_code_of_both_modes():
+    ecg = {"gm": [1e-9 * (31 + code) for code in range(32)], "gout": [1e-12] * 32, "alpha": 0.004,
+           "tau": 9e-6, "noise_white": 1e-12, "noise_flicker": 1e-10}
+    eeg = {"gm": [0.5e-9 * (31 + code) for code in range(32)], "gout": [0.5e-12] * 32, "alpha": 0.003,
+           "tau": 14e-6, "noise_white": 2e-12, "noise_flicker": 3e-10}
+    card = parameters.model_card({"ecg": ecg, "eeg": eeg})
     assert card.startswith(".model transconductor_card transconductor_model")
-    assert "gm31=6.200000e-08" in card
-    assert "gm0=3.100000e-08" in card
-    assert "alpha=4.000000e-03" in card
-    assert "tau=9.000000e-06" in card
-    assert card.count("gout") == 32
+    assert "gm_ecg31=6.200000e-08" in card
+    assert "gm_ecg0=3.100000e-08" in card
+    assert "gm_eeg31=3.100000e-08" in card
+    assert "gm_eeg0=1.550000e-08" in card
+    assert "alpha_ecg=4.000000e-03" in card
+    assert "alpha_eeg=3.000000e-03" in card
+    assert "tau_ecg=9.000000e-06" in card
+    assert "tau_eeg=1.400000e-05" in card
+    assert card.count("gout_ecg") == 32
+    assert card.count("gout_eeg") == 32
+
+
+def test_model_card_needs_both_modes():
+    block = {"gm": [1e-9] * 32, "gout": [1e-12] * 32, "alpha": 0.004, "tau": 9e-6, "noise_white": 1e-12,
+             "noise_flicker": 1e-10}
+    with pytest.raises(MeasureError):
+        parameters.model_card({"ecg": block})
+
+
+def test_mode_levels():
+    assert parameters.mode_level("ecg", 1.8) == 0.0
+    assert parameters.mode_level("eeg", 1.62) == 1.62
+    with pytest.raises(MeasureError):
+        parameters.mode_level("EEG ", 1.8)
 
 
 def test_code_levels_are_lsb_first():
@@ -112,6 +142,12 @@ def test_nearest_code_in_both_orders():
     assert runs.nearest_code({3: (160.0, 0), 4: (145.0, 0)}) == 4
     with pytest.raises(MeasureError):
         runs.nearest_code({})
+
+
+def test_nearest_code_to_the_eeg_cutoff():
+    cutoffs = {12: (72.0, 0), 13: (74.0, 0), 14: (77.0, 0)}
+    assert runs.nearest_code(cutoffs, runs.CUTOFFS["eeg"]) == 13
+    assert runs.nearest_code(cutoffs, runs.CUTOFFS["ecg"]) == 14
 
 
 def test_nominal_cutoff_follows_gm_over_c():
