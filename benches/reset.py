@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "reset_tb.sv", ROOT / "rtl" / "cal_search.sv"]
 FIGURES = ("runs", "incomplete_runs", "checks", "unknown_bits", "checked_bits")
-OUTPUT_BITS = 10
+OUTPUT_BITS = 11
 
 
 class BenchError(Exception):

@@ -1,4 +1,4 @@
-// Testbench that resets, aborts and stalls cal_search and looks for unknown outputs.
+// Testbench that resets, aborts, stalls and switches cal_search and looks for unknown outputs.
 `timescale 1ns / 1ps
 
 module reset_tb;
@@ -8,16 +8,19 @@ module reset_tb;
   localparam realtime DecideDelay = 200.0;     // strobe to a valid cmp
   localparam realtime Settle = 1.0;            // event to the check of the outputs
   localparam int Total = 240;
-  localparam int Outputs = 10;
+  localparam int ChangeToDone = 242;           // edges from a change of eeg to done
+  localparam int Outputs = 11;
 
   logic       clk = 1'b0;
   logic       en;
+  logic       eeg = 1'b0;
   logic       cmp = 1'b0;
   logic [4:0] code;
   logic       rep_en;
   logic       precharge;
   logic       chop;
   logic       strobe;
+  logic       mode;
   logic       done;
 
   cal_search dut (.*);
@@ -48,7 +51,7 @@ module reset_tb;
   task automatic check_known(string where);
     logic [Outputs-1:0] outputs;
     int unknown;
-    outputs = {code, rep_en, precharge, chop, strobe, done};
+    outputs = {code, rep_en, precharge, chop, strobe, mode, done};
     unknown = 0;
     for (int index = 0; index < Outputs; index++) begin
       checked[index] = 1'b1;
@@ -57,8 +60,8 @@ module reset_tb;
     checks++;
     unknown_bits += unknown;
     if (unknown > 0)
-      $display("UNKNOWN %s at %0.3f us: code %b rep_en %b precharge %b chop %b strobe %b done %b",
-               where, $realtime / 1000.0, code, rep_en, precharge, chop, strobe, done);
+      $display("UNKNOWN %s at %0.3f us: code %b rep_en %b precharge %b chop %b strobe %b mode %b done %b",
+               where, $realtime / 1000.0, code, rep_en, precharge, chop, strobe, mode, done);
   endtask
 
   always @(clk) if (checking) #(Settle) check_known("clock edge");
@@ -72,11 +75,25 @@ module reset_tb;
   always @(posedge clk) edges++;
   always @(posedge done) done_edge = edges;
 
+  // EEG EVENTS
+  // A change of eeg counts from the last edge before it, like a release of en,
+  // and done must then come ChangeToDone edges later.
+  int done_after = Total;
+
+  task automatic change_eeg(logic level, string where);
+    eeg = level;
+    release_edge = edges;
+    done_edge = -1;
+    done_after = ChangeToDone;
+    #(Settle) check_known(where);
+  endtask
+
   // EN EVENTS
   task automatic release_en(string where);
     en = 1'b1;
     release_edge = edges;
     done_edge = -1;
+    done_after = Total;
     #(Settle) check_known(where);
   endtask
 
@@ -89,15 +106,17 @@ module reset_tb;
   int runs = 0;
   int incomplete_runs = 0;
 
+  // A run also counts as incomplete when mode at done is not eeg.
   task automatic expect_done(string name);
-    while (done_edge < 0 && edges - release_edge < Total + 10) @(posedge clk);
+    while (done_edge < 0 && edges - release_edge < done_after + 10) @(posedge clk);
     #(Settle);
     runs++;
-    if (done_edge - release_edge != Total || done !== 1'b1) begin
+    if (done_edge - release_edge != done_after || done !== 1'b1 || mode !== eeg) begin
       incomplete_runs++;
-      $display("FAIL %s: done after %0d cycles", name, done_edge < 0 ? -1 : done_edge - release_edge);
+      $display("FAIL %s: done after %0d cycles, mode %b with eeg %b", name,
+               done_edge < 0 ? -1 : done_edge - release_edge, mode, eeg);
     end else begin
-      $display("%s: done after %0d cycles, code %0d", name, done_edge - release_edge, code);
+      $display("%s: done after %0d cycles, mode %b, code %0d", name, done_edge - release_edge, mode, code);
     end
   endtask
 
@@ -170,6 +189,59 @@ module reset_tb;
     #(2 * Period) release_en("release while the clock is stopped");
     #(3 * Period) running = 1'b1;
     expect_done("release while the clock is stopped");
+
+    // eeg changed after done and mid-calibration
+    repeat (5) @(posedge clk);
+    #(HalfPeriod / 2) change_eeg(1'b1, "eeg high after done");
+    expect_done("eeg high after done");
+    repeat (80) @(posedge clk);
+    #(HalfPeriod / 3) change_eeg(1'b0, "eeg low mid-calibration");
+    expect_done("eeg low mid-calibration");
+
+    // eeg high through reset and release
+    #(HalfPeriod / 2) drop_en("en low after done");
+    eeg = 1'b1;
+    #(Settle) check_known("eeg high with en low");
+    repeat (3) @(posedge clk);
+    #(HalfPeriod / 2) release_en("release in EEG mode");
+    expect_done("release in EEG mode");
+
+    // eeg toggled while the clock is stopped: back before it resumes, then
+    // left changed, mid-calibration and after done
+    #(HalfPeriod / 2) drop_en("en low after done");
+    repeat (3) @(posedge clk);
+    #(HalfPeriod / 2) release_en("sixth release");
+    repeat (70) @(posedge clk);
+    running = 1'b0;
+    #(Period) eeg = 1'b0;
+    #(Settle) check_known("eeg low while the clock is stopped");
+    #(Period) eeg = 1'b1;
+    #(Settle) check_known("eeg high again while the clock is stopped");
+    #(2 * Period) running = 1'b1;
+    expect_done("eeg toggled back while the clock is stopped");
+    repeat (3) @(posedge clk);
+    running = 1'b0;
+    #(Period) change_eeg(1'b0, "eeg low while the clock is stopped after done");
+    #(3 * Period) running = 1'b1;
+    expect_done("eeg low while the clock is stopped after done");
+    repeat (50) @(posedge clk);
+    running = 1'b0;
+    #(Period) change_eeg(1'b1, "eeg high while the clock is stopped mid-calibration");
+    #(2 * Period) drop_en("en low while the clock is stopped in EEG mode");
+    #(Period) release_en("release while the clock is stopped in EEG mode");
+    // The synchronizer has not seen eeg when armed is set, so the search
+    // restarts once and done comes as late as after a change.
+    done_after = ChangeToDone;
+    #(Period) running = 1'b1;
+    expect_done("release while the clock is stopped in EEG mode");
+
+    // eeg changed close to an edge on either side
+    repeat (30) @(posedge clk);
+    #(Period - 2.0) change_eeg(1'b0, "eeg low just before an edge");
+    expect_done("eeg low just before an edge");
+    repeat (30) @(posedge clk);
+    #(0.5) change_eeg(1'b1, "eeg high just after an edge");
+    expect_done("eeg high just after an edge");
 
     repeat (10) @(posedge clk);
     $display("runs = %0d", runs);

@@ -30,6 +30,10 @@ module cal_search (
   logic [5:0] phase;               // cycle within the window
   logic [4:0] trial;               // one-hot bit under test
 
+  logic       eeg_meta;            // first stage of the eeg synchronizer
+  logic       eeg_sync;
+  logic       restart;             // mode about to change while armed
+
   logic       settling_next;
   logic [5:0] phase_next;
   logic [4:0] trial_next;
@@ -38,20 +42,37 @@ module cal_search (
   logic       searching;
 
   // RESET RELEASE
-  // en is asynchronous to clk. While en is low every register except armed
-  // and rep_en has its reset value as next state, so a release of en near an
-  // edge can disturb only those two. armed has a whole clock period to settle
-  // before the rest of the state moves, and rep_en only starts the replica.
-  // The edge that sets armed counts as cycle 1, so phase resets to 1.
+  // en is asynchronous to clk. While en is low every register except armed,
+  // rep_en and mode has its reset value as next state, so a release of en
+  // near an edge can disturb only those three. armed has a whole clock period
+  // to settle before the rest of the state moves, rep_en only starts the
+  // replica, and a mode that loads one edge late is taken as a change of eeg
+  // and restarts the search a cycle later. The edge that sets armed counts as
+  // cycle 1, so phase resets to 1.
   always_ff @(posedge clk or negedge en) begin
     if (!en) armed <= 1'b0;
     else     armed <= 1'b1;
   end
 
+  // EEG SYNCHRONIZER
+  // eeg is asynchronous to clk and only eeg_meta samples the pin. A change
+  // inside the aperture of an edge is taken at that edge or the next one, so
+  // the restart comes a cycle earlier or later and never with a half-changed
+  // mode. The synchronizer has no reset so that it already holds eeg when en
+  // rises.
+  always_ff @(posedge clk) begin
+    eeg_meta <= eeg;
+    eeg_sync <= eeg_meta;
+  end
+
+  assign restart = armed && eeg_sync != mode;
+
   // NEXT STATE
   // The decision is taken at the edge that ends the strobe cycle. The
   // comparator's latch holds its result until the next strobe, so cmp is
-  // stable there and needs no synchronizer.
+  // stable there and needs no synchronizer. A restart puts the search back
+  // where the edge that sets armed leaves it, so done rises 239 cycles after
+  // the restart, and a decision due at that edge is dropped.
   always_comb begin
     settling_next = settling;
     phase_next    = phase;
@@ -59,7 +80,13 @@ module cal_search (
     code_next     = code;
     done_next     = done;
 
-    if (armed && !done) begin
+    if (restart) begin
+      settling_next = 1'b1;
+      phase_next    = ResetPhase;
+      trial_next    = FirstTrial;
+      code_next     = FirstTrial;
+      done_next     = 1'b0;
+    end else if (armed && !done) begin
       if (phase == LastPhase) begin
         phase_next    = 6'd0;
         settling_next = 1'b0;
@@ -103,7 +130,14 @@ module cal_search (
   end
 
   // MODE
-  always_ff @(posedge clk) mode <= eeg;
+  // mode is the synchronizer's third stage and is held low (ECG) while en is
+  // low. It loads eeg_sync at the edge that sets armed and after that changes
+  // only at a restart, so filter, replica and precharge switch together with
+  // the search.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) mode <= 1'b0;
+    else     mode <= eeg_sync;
+  end
 
   // REPLICA ENABLE
   // Set by the same edge as armed, so the replica gets the whole settle window.

@@ -37,15 +37,25 @@ def mutated(tmp_path, old, new):
 
 def test_search_passes_its_testbench(tmp_path):
     failures, cases, output = simulate(RTL, tmp_path)
-    assert cases == 45
+    assert cases == 93
     assert failures == 0, "\n".join(line for line in output.splitlines() if line.startswith("FAIL"))[:4000]
 
 
 def test_every_run_takes_240_cycles(tmp_path):
     _, _, output = simulate(RTL, tmp_path)
     runs = re.findall(r"^target .* done (\d+) ", output, re.MULTILINE)
-    assert len(runs) == 44
+    assert len(runs) == 91
     assert set(runs) == {"240"}
+
+
+def test_both_modes_and_both_changes_are_run(tmp_path):
+    _, _, output = simulate(RTL, tmp_path)
+    modes = re.findall(r"^target .* mode (\d) .*", output, re.MULTILINE)
+    assert modes.count("0") >= 40 and modes.count("1") >= 40
+    changes = re.findall(r"^target .* mode (\d) .* after a change at edge (\d+)$", output, re.MULTILINE)
+    assert {mode for mode, _ in changes} == {"0", "1"}
+    assert any(int(edge) > 240 for _, edge in changes)
+    assert any(int(edge) < 240 for _, edge in changes)
 
 
 # THE TESTBENCH CATCHES
@@ -68,3 +78,23 @@ def test_testbench_catches_a_late_chop(tmp_path):
     failures, _, output = simulate(rtl, tmp_path)
     assert failures > 0
     assert "chop at 19" in output
+
+
+def test_testbench_catches_a_missing_restart(tmp_path):
+    rtl = mutated(tmp_path, "assign restart = armed && eeg_sync != mode;", "assign restart = 1'b0;")
+    failures, _, output = simulate(rtl, tmp_path)
+    assert failures > 0
+    assert ": done 1" in output
+
+
+def test_testbench_catches_a_mode_taken_from_the_pin(tmp_path):
+    rtl = mutated(tmp_path, "else     mode <= eeg_sync;", "else     mode <= eeg;")
+    failures, _, _ = simulate(rtl, tmp_path)
+    assert failures > 0
+
+
+def test_testbench_catches_a_mode_without_reset(tmp_path):
+    rtl = mutated(tmp_path, "if (!en) mode <= 1'b0;", "if (!en) mode <= eeg;")
+    failures, _, output = simulate(rtl, tmp_path)
+    assert failures > 0
+    assert "reset state" in output
