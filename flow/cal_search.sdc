@@ -11,9 +11,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-set inputs [get_ports {en cmp}]
+# en and eeg are asynchronous and meet only the reset and the synchronizer,
+# but they take the same budget as cmp so that no input is left untimed.
+set inputs [get_ports {en eeg cmp}]
 set outputs [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en cmp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en eeg cmp}]
 set_load 0.02 $outputs
 
 # PORT DELAYS
