@@ -337,24 +337,12 @@ sinpx tapn rip chop 0 on_high
 sinnx tapp rin chop 0 on_high
 
 * REPLICA
-* One model for each mode, its input taken from the chopper while mode
-* selects it and otherwise held at the common mode.
-secgp rip ecgp 0 mode on_low
-secgn rin ecgn 0 mode on_low
-seegp rip eegp mode 0 on_high
-seegn rin eegn mode 0 on_high
-recgp ecgp cm 1g
-recgn ecgn cm 1g
-reegp eegp cm 1g
-reegn eegn cm 1g
-necg ecgp ecgn rop ron cm code0 code1 code2 code3 code4 replica_ecg
-neeg eegp eegn rop ron cm code0 code1 code2 code3 code4 replica_eeg
-.model replica_ecg transconductor_model {gm_ecg}
+* The model takes the mode on its eeg pin, with a Gm list for each mode.
+nreplica rip rin rop ron cm mode code0 code1 code2 code3 code4 replica
+.model replica transconductor_model {gm_ecg}
++ {gm_eeg}
 + {gout}
-+ alpha=0
-.model replica_eeg transconductor_model {gm_eeg}
-+ {gout}
-+ alpha=0
++ alpha_ecg=0 alpha_eeg=0
 
 * OUTPUT CHOP
 soutp rop capa 0 chop on_low
@@ -425,13 +413,13 @@ def eeg_source(case):
 
 
 def build_deck(case, library, osdi):
-    def gm_list(mode):
-        return " ".join(f"gm{code}={GM_UNIT * GAIN[mode] * (FIXED_UNITS + code):.6e}" for code in range(CODES))
-    gout = " ".join(f"gout{code}=0" for code in range(CODES))
+    def gm_list(mode, name):
+        return " ".join(f"gm_{name}{code}={GM_UNIT * GAIN[mode] * (FIXED_UNITS + code):.6e}" for code in range(CODES))
+    gout = " ".join(f"gout_{name}{code}=0" for name in ("ecg", "eeg") for code in range(CODES))
     return DECK.format(
         description=case.describe(), expected=case.final_code, osdi=osdi, library=library, vdd=VDD,
         half=VDD / 2, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, en_at=EN_AT, en_end=EN_AT + EDGE,
-        eeg_source=eeg_source(case), half_vs=VS / 2, gm_ecg=gm_list(ECG), gm_eeg=gm_list(EEG), gout=gout,
+        eeg_source=eeg_source(case), half_vs=VS / 2, gm_ecg=gm_list(ECG, "ecg"), gm_eeg=gm_list(EEG, "eeg"), gout=gout,
         crep=case.crep, refp=0.6 + VREF / 2, refn=0.6 - VREF / 2, stop=case.stop, measures=measures(case))
 
 
