@@ -1,4 +1,5 @@
 lpf_core differential output offset in EEG mode at code 13, untrimmed
+.options klu
 .param code = 13
 .param vdiff = 0
 .param eeg = 1

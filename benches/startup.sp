@@ -1,4 +1,5 @@
 lpf_core output common mode after the supply ramp and after a vcm step
+.options klu
 .param code = 13
 .param vdiff = 0
 .param eeg = 0

@@ -1,4 +1,5 @@
 strongarm input offset by bisection, one mismatch sample
+.options klu
 .param vd = 0
 vdd vdd 0 {vdd}
 vss vss 0 0

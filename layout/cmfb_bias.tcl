@@ -1,4 +1,5 @@
 source [file join [pwd] layout shapes.tcl]
+source [file join [pwd] layout netlist.tcl]
 
 namespace eval cb {
     namespace import ::shape::*
@@ -28,40 +29,13 @@ proc cb::place {device params x y {orient ""}} {
     getcell [dict get $cells $key] {*}$orient child 0 0 parent [g $x]um [g $y]um
 }
 
-proc cb::read_netlist {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    set devices [dict create]
-    foreach line [split $text "\n"] {
-        if {![regexp {^[Xx](\S+)\s+(.*)$} $line -> name rest]} continue
-        set nets {}
-        set params [dict create]
-        foreach field [regexp -all -inline {\S+} $rest] {
-            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
-                dict set params [string tolower $key] $value
-            } elseif {![string match sky130_* $field]} {
-                lappend nets $field
-            }
-        }
-        dict set devices [string toupper $name] [dict create nets $nets \
-            w [dict get $params w] l [dict get $params l]]
-    }
-    return $devices
-}
-
-proc cb::size {devices name key} {
-    return [dict get $devices $name $key]
-}
-
 # names of a series stack in order, checked for one size
 proc cb::stack {devices prefix} {
     set names [lsort -dictionary [dict keys $devices ${prefix}*]]
     if {[llength $names] == 0} {error "no devices $prefix*"}
     foreach name $names {
         foreach key {w l} {
-            if {[size $devices $name $key] != [size $devices [lindex $names 0] $key]} {
+            if {[netlist::size $devices $name $key] != [netlist::size $devices [lindex $names 0] $key]} {
                 error "$name differs in $key from the rest of its stack"
             }
         }
@@ -188,7 +162,7 @@ proc cb::serpentine {first last entry y_top y_bottom xs} {
 }
 
 proc draw_cmfb {netlist} {
-    set devices [cb::read_netlist $netlist]
+    set devices [dict get [netlist::load $netlist] devices]
     set cb::stubs {}
     cellname create cmfb
     load cmfb
@@ -197,7 +171,7 @@ proc draw_cmfb {netlist} {
 
     set count [llength [cb::stack $devices RA]]
     set tails [cb::stack $devices MTA1]
-    set tail_half [expr {[llength $tails] / 2.0 * ([cb::size $devices [lindex $tails 0] l] + 0.29)}]
+    set tail_half [expr {[llength $tails] / 2.0 * ([netlist::size $devices [lindex $tails 0] l] + 0.29)}]
     set res_half [expr {(2 * $count + 1) * 0.415}]
     set width [cb::g [expr {2.0 * max($tail_half + 6.0, $res_half + 6.0, 80.0)}]]
     set xm [expr {$width / 2.0}]
@@ -207,31 +181,31 @@ proc draw_cmfb {netlist} {
     foreach pair {{MDS MDR} {MMS MMR} {MPD MPO}} {
         lassign $pair a b
         foreach key {w l} {
-            if {[cb::size $devices $a $key] != [cb::size $devices $b $key]} {error "$a and $b differ in $key"}
+            if {[netlist::size $devices $a $key] != [netlist::size $devices $b $key]} {error "$a and $b differ in $key"}
         }
     }
     set wn 0
-    foreach name {MDS MMS MEN} {set wn [expr {max($wn, [cb::size $devices $name w])}]}
+    foreach name {MDS MMS MEN} {set wn [expr {max($wn, [netlist::size $devices $name w])}]}
     set yptap 1.0
     set yn [expr {$yptap + 2.6 + $wn / 2.0}]
     cb::tap p [expr {$xm - 75.0}] $yptap [expr {$xm - 2.0}] [expr {$yptap + 0.6}]
     cb::via1 [expr {$xm - 3.0}] [expr {$yptap + 0.3}]
     cb::stub vss [expr {$xm - 3.0}] [expr {$yptap + 0.3}]
-    cb::mos nfet_01v8 [cb::size $devices MDS w] [cb::size $devices MDS l] 4 [expr {$xm - 60.0}] $yn \
+    cb::mos nfet_01v8 [netlist::size $devices MDS w] [netlist::size $devices MDS l] 4 [expr {$xm - 60.0}] $yn \
         {sense = ns ref =} {"" sense ref ""}
-    cb::mos nfet_01v8 [cb::size $devices MMS w] [cb::size $devices MMS l] 4 [expr {$xm - 30.0}] $yn \
+    cb::mos nfet_01v8 [netlist::size $devices MMS w] [netlist::size $devices MMS l] 4 [expr {$xm - 30.0}] $yn \
         {cmc = ns mirror =} {"" sense ref ""}
-    cb::mos nfet_01v8 [cb::size $devices MEN w] [cb::size $devices MEN l] 1 [expr {$xm - 8.0}] $yn \
+    cb::mos nfet_01v8 [netlist::size $devices MEN w] [netlist::size $devices MEN l] 1 [expr {$xm - 8.0}] $yn \
         {vss ns} {en} 0.8
 
     # SMALL PFETS
     # mirror pair between dummy fingers, and the enable pull-up
-    set wp [expr {max([cb::size $devices MPD w], [cb::size $devices MEC w])}]
+    set wp [expr {max([netlist::size $devices MPD w], [netlist::size $devices MEC w])}]
     set ytap_low [expr {$yn + $wn / 2.0 + 2.5}]
     set yp [expr {$ytap_low + 2.1 + $wp / 2.0}]
-    cb::mos pfet_01v8 [cb::size $devices MPD w] [cb::size $devices MPD l] 4 [expr {$xm + 30.0}] $yp \
+    cb::mos pfet_01v8 [netlist::size $devices MPD w] [netlist::size $devices MPD l] 4 [expr {$xm + 30.0}] $yp \
         {mirror = vdd cmc =} {"" mirror mirror ""}
-    cb::mos pfet_01v8 [cb::size $devices MEC w] [cb::size $devices MEC l] 1 [expr {$xm + 60.0}] $yp \
+    cb::mos pfet_01v8 [netlist::size $devices MEC w] [netlist::size $devices MEC l] 1 [expr {$xm + 60.0}] $yp \
         {vdd cmc} {en} 0.8
 
     # TAILS
@@ -243,13 +217,13 @@ proc draw_cmfb {netlist} {
         set other [cb::stack $devices $prefix]
         if {[llength $other] != $nf} {error "$prefix differs in length from MTA1"}
         foreach key {w l} {
-            if {[cb::size $devices [lindex $other 0] $key] != [cb::size $devices [lindex $names 0] $key]} {
+            if {[netlist::size $devices [lindex $other 0] $key] != [netlist::size $devices [lindex $names 0] $key]} {
                 error "$prefix differs in $key from MTA1"
             }
         }
     }
-    set wt [cb::size $devices [lindex $names 0] w]
-    set lt [cb::size $devices [lindex $names 0] l]
+    set wt [netlist::size $devices [lindex $names 0] w]
+    set lt [netlist::size $devices [lindex $names 0] l]
     set half [expr {$nf / 2.0 * ($lt + 0.29)}]
     set rows {"" ta1 ta2 tb2 tb1 ""}
     set row_pitch [expr {$wt + 2.0}]
@@ -307,10 +281,10 @@ proc draw_cmfb {netlist} {
     # INPUT QUADS
     # each pair as halves on a diagonal, every half in its own well tied to
     # its source; the upper row is shifted so its stubs pass the lower row
-    set wi [expr {[cb::size $devices MA1 w] / 2.0}]
-    set li [cb::size $devices MA1 l]
+    set wi [expr {[netlist::size $devices MA1 w] / 2.0}]
+    set li [netlist::size $devices MA1 l]
     foreach name {MA2 MB1 MB2} {
-        if {[cb::size $devices $name w] != 2 * $wi || [cb::size $devices $name l] != $li} {error "$name differs from MA1"}
+        if {[netlist::size $devices $name w] != 2 * $wi || [netlist::size $devices $name l] != $li} {error "$name differs from MA1"}
     }
     set column [expr {$li + 3.5}]
     set shift 0.6
@@ -321,7 +295,7 @@ proc draw_cmfb {netlist} {
         0 2 MB1 0 3 MB2 1 2 MB2 1 3 MB1
     }
     foreach {r c name} $quads {
-        lassign [cb::size $devices $name nets] drain gate source
+        lassign [netlist::size $devices $name nets] drain gate source
         set x [expr {$xm + ($c - 1.5) * $column + $r * $shift}]
         set y [expr {$yq + $r * $row}]
         cb::place pfet_01v8_lvt [list w $wi l $li nf 1 guard 1] $x $y
@@ -338,8 +312,8 @@ proc draw_cmfb {netlist} {
     # DEGENERATION RESISTORS
     # dummy, first half of RA, RB, second half of RA, dummy, so both
     # resistors share one centre
-    set lr [cb::size $devices RA1 l]
-    if {[llength [cb::stack $devices RB]] != $count || [cb::size $devices RB1 l] != $lr} {error "RA and RB differ"}
+    set lr [netlist::size $devices RA1 l]
+    if {[llength [cb::stack $devices RB]] != $count || [netlist::size $devices RB1 l] != $lr} {error "RA and RB differ"}
     if {$count % 2} {error "RA needs an even count of segments, not $count"}
     set n [expr {2 * $count + 2}]
     set y_bottom [expr {$yq + $row + $wi / 2.0 + 5.0}]
@@ -396,7 +370,7 @@ proc draw_cmfb {netlist} {
 # DRAW THE BIAS CELL
 
 proc draw_bias {netlist} {
-    set devices [cb::read_netlist $netlist]
+    set devices [dict get [netlist::load $netlist] devices]
     set cb::stubs {}
     cellname create bias
     load bias
@@ -405,9 +379,9 @@ proc draw_bias {netlist} {
 
     set names [cb::stack $devices MB]
     set nf [llength $names]
-    set w [cb::size $devices [lindex $names 0] w]
-    set l [cb::size $devices [lindex $names 0] l]
-    set lr [cb::size $devices RS1 l]
+    set w [netlist::size $devices [lindex $names 0] w]
+    set l [netlist::size $devices [lindex $names 0] l]
+    set lr [netlist::size $devices RS1 l]
     set width [cb::g [expr {$lr + 8.0}]]
     set xm [expr {$width / 2.0}]
 

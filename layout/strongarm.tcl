@@ -1,6 +1,7 @@
 # STRONGARM AND SWITCH_TG
 
 source [file join [pwd] layout shapes.tcl]
+source [file join [pwd] layout netlist.tcl]
 
 namespace eval sa {
     namespace import ::shape::*
@@ -36,29 +37,10 @@ proc sa::pin {name layer x1 y1 x2 y2} {
 
 # NETLIST
 
-proc sa::read_netlist {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    set devices [dict create]
-    foreach line [split $text "\n"] {
-        if {![regexp {^[Xx](\S+)\s+(.*)$} $line -> name rest]} continue
-        set w ""
-        set l ""
-        foreach field [regexp -all -inline {\S+} $rest] {
-            regexp -nocase {^w=([0-9.eE+-]+)$} $field -> w
-            regexp -nocase {^l=([0-9.eE+-]+)$} $field -> l
-        }
-        dict set devices [string toupper $name] [list $w $l]
-    }
-    return $devices
-}
-
 # both halves of a mirrored pair must be the same device
 proc sa::size {devices name {partner ""}} {
-    set size [dict get $devices $name]
-    if {$partner ne "" && [dict get $devices $partner] ne $size} {
+    set size [list [netlist::size $devices $name w] [netlist::size $devices $name l]]
+    if {$partner ne "" && [list [netlist::size $devices $partner w] [netlist::size $devices $partner l]] ne $size} {
         error "strongarm: $name and $partner differ, so the halves cannot mirror"
     }
     return $size
@@ -304,7 +286,7 @@ proc sa::clashes {} {
 # DRAW THE STRONGARM
 
 proc draw_strongarm {netlist} {
-    set devices [sa::read_netlist $netlist]
+    set devices [dict get [netlist::load $netlist] devices]
     set sa::stubs {}
     set sa::risers {}
     set sa::tracks {}
@@ -456,9 +438,9 @@ proc draw_strongarm {netlist} {
 # nfet over the substrate tap, pfet above it in the well, a and b joined on metal2
 
 proc draw_switch_tg {netlist} {
-    set devices [sa::read_netlist $netlist]
-    lassign [dict get $devices MN] wn ln
-    lassign [dict get $devices MP] wp lp
+    set devices [dict get [netlist::load $netlist] devices]
+    lassign [sa::size $devices MN] wn ln
+    lassign [sa::size $devices MP] wp lp
     cellname create switch_tg
     load switch_tg
     drc off

@@ -23,6 +23,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 NODES = {"1": ("n1p", "n1n"), "2": ("outp", "outn")}
 
 TRANSCONDUCTOR = """transconductor model parameters
+{options}
 .include {header}
 .include {netlist}
 
@@ -152,10 +153,11 @@ def transconductor(header, netlist, vdd, workdir, mode="ecg"):
     common = dict(header=header, netlist=netlist, vdd=vdd, eeg_level=mode_level(mode, vdd))
     names = [f"gm{code}" for code in range(CODES)] + [f"gout{code}" for code in range(CODES)]
     names += ["alpha_pos", "alpha_neg", "tau"]
-    text = run_deck(TRANSCONDUCTOR.format(output=SHORT, steps=sweep_steps(vdd), **common), f"transconductor_{mode}",
-                    workdir)
+    # KLU for the sweeps, never for .noise, which it breaks
+    text = run_deck(TRANSCONDUCTOR.format(output=SHORT, steps=sweep_steps(vdd), options=".options klu", **common),
+                    f"transconductor_{mode}", workdir)
     swept = read_results(text, names)
-    text = run_deck(TRANSCONDUCTOR.format(output=LOAD, steps=noise_steps(vdd), **common),
+    text = run_deck(TRANSCONDUCTOR.format(output=LOAD, steps=noise_steps(vdd), options="", **common),
                     f"transconductor_noise_{mode}", workdir)
     noise = read_results(text, ["input_low", "input_high"])
 

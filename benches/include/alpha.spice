@@ -1,4 +1,5 @@
 * transconductor alpha and Gm / gout bench, needs .param eeg (0 or 1) in the deck
+.options klu
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

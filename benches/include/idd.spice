@@ -1,4 +1,5 @@
 * supply current with the replica off, needs .param eeg (0 or 1) in the deck
+.options klu
 .param code = 13
 .param vdiff = 0
 .include benches/include/filter_fixture.spice
