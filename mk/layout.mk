@@ -23,7 +23,7 @@ $(LAYOUT)/.done: $(patsubst %,$(LAYOUT)/.%.done,$(FAMILIES))
 
 # Magic exits 0 when a Tcl error stops the script, so every GDS is checked.
 .SECONDEXPANSION:
-$(LAYOUT)/.%.done: layout/$$(FAMILY_SCRIPT_$$*).tcl $$(addprefix $(BUILD)/xschem/,$$(addsuffix .spice,$$(filter-out lpf_core,$$(FAMILY_CELLS_$$*))))
+$(LAYOUT)/.%.done: layout/$$(FAMILY_SCRIPT_$$*).tcl layout/shapes.tcl layout/netlist.tcl $$(addprefix $(BUILD)/xschem/,$$(addsuffix .spice,$$(filter-out lpf_core,$$(FAMILY_CELLS_$$*))))
 	mkdir -p $(LAYOUT)
 	rm -f $(patsubst %,$(LAYOUT)/%.gds,$(FAMILY_CELLS_$*))
 	$(MAGIC) $< </dev/null >$(BUILD)/magic_$*.log 2>&1 || { tail -30 $(BUILD)/magic_$*.log; echo "magic failed"; exit 1; }
