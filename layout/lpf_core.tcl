@@ -10,6 +10,8 @@ namespace eval tc {
     variable track_pitch 0.65
     variable channel_y 0
     variable rails {vss vdd pbias en code0 code1 code2 code3 code4}
+    variable links {eeg}   ;# run the width but stop short of the edges, joined in lpf_core
+    variable link_gap 0.5
 }
 
 # GEOMETRY HELPERS
@@ -253,53 +255,126 @@ proc tc::size {devices name key} {
 
 # NMOS UNIT ARRAYS
 
-# Columns of one side. Leg remainders sit at the foot of a column and leave
-# downward; the diode and fixed units fill the column tops and leave upward.
+# Columns of one side. A diode part fills each column top and leaves upward,
+# over one group of leg, fixed or spare units that leaves downward. The two
+# diodes take half the columns each with the same unit count beneath, so
+# their units lie at the same heights.
 proc tc::plan_columns {counts rows} {
+    set diode [dict get $counts diode]
+    if {[dict get $counts eeg] != $diode} {error "transconductor: the EEG diode differs from the first"}
+    set fixed [dict get $counts fixed]
+    set total [expr {2 * $diode + $fixed}]
     set legs {}
-    set columns {}
     foreach bit {4 3 2 1 0} {
         set n [dict get $counts leg$bit]
-        while {$n >= $rows} {
-            lappend columns [list {} 0 leg$bit $rows]
-            incr n -$rows
-        }
+        incr total $n
         if {$n > 0} {lappend legs [list leg$bit $n]}
     }
-    set fixed [dict get $counts fixed]
-    set diode [dict get $counts diode]
-    set mixed {}
-    foreach leg [lsort -integer -index 1 $legs] {
-        lassign $leg bit n
-        set need [expr {$rows - $n}]
-        if {$fixed >= $need && ($fixed - $need) % $rows != 1} {
-            lappend mixed [list fixed $need $bit $n]
-            incr fixed -$need
-        } else {
-            lappend mixed [list diode $need $bit $n]
-            incr diode -$need
+    set half [expr {($total + 2 * $rows - 1) / (2 * $rows)}]
+    set spare [expr {2 * $half * $rows - $total}]
+    set need [dict create diode [expr {$half * $rows - $diode}] eeg [expr {$half * $rows - $diode}]]
+    set free [dict create diode $half eeg $half]
+    set below [dict create diode {} eeg {}]
+
+    # Legs go, largest first, where the room left a column is largest, and a
+    # column stays free for the fixed units. A single unit under the EEG diode
+    # would have no gate band, since the band is cut between the two gates.
+    foreach leg $legs {
+        lassign $leg kind n
+        set best ""
+        foreach side {diode eeg} {
+            set left [dict get $free $side]
+            if {$left < 2 || $n > [dict get $need $side] || $n > $rows - 2 || ($side eq "eeg" && $n < 2)} continue
+            set room [expr {double([dict get $need $side]) / $left}]
+            if {$best eq "" || $room > $best_room} {
+                set best $side
+                set best_room $room
+            }
+        }
+        if {$best eq ""} {error "transconductor: no column for $kind in $rows rows"}
+        dict lappend below $best $leg
+        dict incr need $best -$n
+        dict incr free $best -1
+    }
+
+    # spare slots, one group of dummies in a column of its own
+    if {$spare == 1} {error "transconductor: one spare unit in $rows rows"}
+    if {$spare > 0} {
+        set best ""
+        foreach side {diode eeg} {
+            set left [dict get $free $side]
+            set rest [expr {[dict get $need $side] - $spare}]
+            if {$left < 1 || $rest < 0 || ($left == 1 && $rest > 0) || $spare > $rows - 2} continue
+            if {$best eq "" || $left > [dict get $free $best]} {set best $side}
+        }
+        if {$best eq ""} {error "transconductor: no column for $spare spare units in $rows rows"}
+        dict lappend below $best [list spare $spare]
+        dict incr need $best -$spare
+        dict incr free $best -1
+    }
+
+    # fixed units shared evenly over the columns left
+    set groups [dict create]
+    foreach side {diode eeg} {
+        set left [dict get $free $side]
+        set rest [dict get $need $side]
+        set columns {}
+        foreach group [dict get $below $side] {
+            lassign $group kind n
+            lappend columns [list $side [expr {$rows - $n}] $kind $n]
+        }
+        for {set k 0} {$k < $left} {incr k} {
+            set n [expr {$rest / $left + ($k < $rest % $left)}]
+            if {$n > $rows - 2 || ($n == 1 && $side eq "eeg")} {
+                error "transconductor: $rest fixed units do not fit under the $side diode in $rows rows"
+            }
+            lappend columns [expr {$n > 0 ? [list $side [expr {$rows - $n}] fixed $n] : [list $side $rows {} 0]}]
+            incr fixed -$n
+        }
+        if {$left == 0 && $rest > 0} {error "transconductor: no column for fixed units in $rows rows"}
+        dict set groups $side $columns
+    }
+    if {$fixed != 0} {error "transconductor: fixed units left over in $rows rows"}
+
+    # Diodes alternate in pairs (A B B A A B ...). Each diode's columns take
+    # the order whose centroid lies nearest the middle of the side.
+    set slots [dict create diode {} eeg {}]
+    for {set k 0} {$k < 2 * $half} {incr k} {
+        dict lappend slots [expr {(($k + 1) / 2) % 2 ? "eeg" : "diode"}] $k
+    }
+    set centre [expr {$half - 0.5}]
+    foreach side {diode eeg} {
+        set best ""
+        foreach order [permutations [dict get $groups $side]] {
+            set moment 0.0
+            set units 0
+            foreach column $order slot [dict get $slots $side] {
+                set moment [expr {$moment + [lindex $column 1] * ($slot - $centre)}]
+                incr units [lindex $column 1]
+            }
+            set miss [expr {abs($moment / $units)}]
+            if {$best eq "" || $miss < $best - 1e-9} {
+                set best $miss
+                set chosen $order
+            }
+        }
+        foreach column $chosen slot [dict get $slots $side] {set place($slot) $column}
+    }
+    set order {}
+    for {set k 0} {$k < 2 * $half} {incr k} {lappend order $place($k)}
+    return [list $spare $order]
+}
+
+proc tc::permutations {items} {
+    if {[llength $items] > 6} {return [list $items]}
+    if {[llength $items] <= 1} {return [list $items]}
+    set result {}
+    for {set k 0} {$k < [llength $items]} {incr k} {
+        foreach rest [permutations [lreplace $items $k $k]] {
+            lappend result [concat [list [lindex $items $k]] $rest]
         }
     }
-    if {$fixed % $rows != 0 || $diode % $rows != 0 || $diode < 0} {
-        error "transconductor: unit counts do not fill $rows-row columns"
-    }
-    set full {}
-    for {set i 0} {$i < $fixed / $rows} {incr i} {lappend full [list fixed $rows {} 0]}
-    for {set i 0} {$i < $diode / $rows} {incr i} {lappend full [list diode $rows {} 0]}
-
-    # full columns outside, legs inside, largest leg in the middle
-    set order {}
-    set mixed [lsort -integer -index 1 $mixed]
-    foreach column $mixed {
-        if {[llength $order] % 2} {set order [linsert $order 0 $column]} else {lappend order $column}
-    }
-    set order [concat $columns $order]
-    set left 1
-    foreach column $full {
-        if {$left} {set order [linsert $order 0 $column]} else {lappend order $column}
-        set left [expr {!$left}]
-    }
-    return $order
+    return $result
 }
 
 proc tc::nmos_array {columns rows wu lu x0 y0 nets} {
@@ -333,7 +408,8 @@ proc tc::nmos_array {columns rows wu lu x0 y0 nets} {
     set yring [expr {$y0 + 0.3}]
     foreach y $taps {
         rect psubdiff [expr {$rx1 + 0.3}] [expr {$y - 0.25}] [expr {$rx2 - 0.3}] [expr {$y + 0.25}]
-        rect psubdiffcont [expr {$rx1 + 0.5}] [expr {$y - 0.085}] [expr {$rx2 - 0.5}] [expr {$y + 0.085}]
+        # contacts stop short of the ring's own, whose cuts may fall level with them
+        rect psubdiffcont [expr {$rx1 + 0.7}] [expr {$y - 0.085}] [expr {$rx2 - 0.7}] [expr {$y + 0.085}]
         rect locali [expr {$rx1 + 0.3}] [expr {$y - 0.25}] [expr {$rx2 - 0.3}] [expr {$y + 0.25}]
     }
 
@@ -344,14 +420,37 @@ proc tc::nmos_array {columns rows wu lu x0 y0 nets} {
         }
     }
 
-    # gate bands between rows, dummies apart
+    # gate of each unit: the first diode, the EEG diode or vss
+    for {set c 0} {$c < $ncol} {incr c} {
+        set column [lindex $all $c]
+        for {set r 0} {$r < $rows} {incr r} {
+            if {$column eq "dummy"} {
+                set gate($c,$r) vss
+                continue
+            }
+            lassign $column top ntop bottom nbottom
+            set kind [expr {$r < $nbottom ? $bottom : $top}]
+            set gate($c,$r) [expr {$kind eq "eeg" ? "eeg" : $kind eq "spare" ? "vss" : "diode"}]
+        }
+    }
+
+    # Gate bands between rows run across the neighbours that share the gate,
+    # and stop where the gate changes.
     for {set r 0} {$r < $rows - 1} {incr r} {
         set yb1 [expr {[lindex $ylist $r] + $wu / 2.0 + 0.16}]
         set yb2 [expr {[lindex $ylist [expr {$r + 1}]] - $wu / 2.0 - 0.16}]
-        rect metal1 [expr {$xa + $px - $half - 0.13}] $yb1 [expr {$xa + ($ncol - 2) * $px + $half + 0.13}] $yb2
-        foreach c [list 0 [expr {$ncol - 1}]] {
-            set xc [expr {$xa + $c * $px}]
-            rect metal1 [expr {$xc - $half - 0.13}] $yb1 [expr {$xc + $half + 0.13}] $yb2
+        set first 0
+        for {set c 0} {$c <= $ncol} {incr c} {
+            set key ""
+            if {$c < $ncol && $gate($c,$r) eq $gate($c,[expr {$r + 1}])} {set key $gate($c,$r)}
+            if {$c > $first && ($c == $ncol || $key ne $run)} {
+                if {$run ne ""} {
+                    rect metal1 [expr {$xa + $first * $px - $half - 0.13}] $yb1 \
+                        [expr {$xa + ($c - 1) * $px + $half + 0.13}] $yb2
+                }
+                set first $c
+            }
+            if {$c == $first} {set run $key}
         }
     }
 
@@ -374,22 +473,32 @@ proc tc::nmos_array {columns rows wu lu x0 y0 nets} {
             }
             continue
         }
-        foreach y $ylist {via1 $xs $y}
-        stub [dict get $nets ns] $xs [lindex $ylist 0] none
         lassign $column top ntop bottom nbottom
-        if {$ntop > 0} {
-            set net [dict get $nets $top]
-            set ys [lrange $ylist $nbottom end]
-            foreach y $ys {via1 $xd $y}
-            if {$top eq "diode"} {
-                foreach y $bands {if {$y > [lindex $ys 0]} {via1 $xd $y}}
+        set lower [lrange $ylist 0 [expr {$nbottom - 1}]]
+        set upper [lrange $ylist $nbottom end]
+        set sources $ylist
+
+        # spare units are dummies strapped down to the ring
+        if {$bottom eq "spare"} {
+            set ylast [lindex $lower end]
+            foreach x [list $xs $xd] {
+                foreach y $lower {via1 $x $y}
+                foreach y $bands {if {$y < $ylast} {via1 $x $y}}
+                via1 $x $yring
+                segment vss $x $yring $ylast
             }
-            stub $net $xd [lindex $ys 0] none
+            set sources $upper
         }
-        if {$nbottom > 0} {
-            set ys [lrange $ylist 0 [expr {$nbottom - 1}]]
-            foreach y $ys {via1 $xd $y}
-            lappend downs [list $bottom $xd [lindex $ys end]]
+        foreach y $sources {via1 $xs $y}
+        stub [dict get $nets ns] $xs [lindex $sources 0] none
+
+        set net [dict get $nets $top]
+        foreach y $upper {via1 $xd $y}
+        foreach y $bands {if {$y > [lindex $upper 0]} {via1 $xd $y}}
+        stub $net $xd [lindex $upper 0] none
+        if {$nbottom > 0 && $bottom ne "spare"} {
+            foreach y $lower {via1 $xd $y}
+            lappend downs [list $bottom $xd [lindex $lower end]]
         }
     }
     return [list $rx2 $ry2 $downs]
@@ -414,6 +523,8 @@ proc tc::route {} {
     variable tracks
     variable width
     variable rails
+    variable links
+    variable link_gap
     set extent [dict create]
     foreach request $requests {
         lassign $request net x y endvia
@@ -434,8 +545,12 @@ proc tc::route {} {
     dict for {net yt} $tracks {
         if {[lsearch -exact $rails $net] >= 0} {
             arect metal3 0 [expr {$yt - 0.165}] $width [expr {$yt + 0.165}]
+        } elseif {[lsearch -exact $links $net] >= 0} {
+            arect metal3 $link_gap [expr {$yt - 0.165}] [expr {$width - $link_gap}] [expr {$yt + 0.165}]
         } elseif {[dict exists $extent $net]} {
+            # two stubs at one x still make a track long enough for the metal3 area rule
             lassign [dict get $extent $net] x1 x2
+            set x2 [expr {max($x2, $x1 + 0.45)}]
             arect metal3 [expr {$x1 - 0.165}] [expr {$yt - 0.165}] [expr {$x2 + 0.165}] [expr {$yt + 0.165}]
         }
     }
@@ -548,53 +663,65 @@ proc draw_transconductor {netlist} {
     set lu [tc::size $devices MLP0 l]
     set diode 0.0
     foreach name {MDP1 MDP2 MDP3 MDP4} {set diode [expr {$diode + [tc::size $devices $name w]}]}
-    set counts [dict create diode [expr {round($diode / $wu)}] \
+    set eeg 0.0
+    foreach name {MDEP1 MDEP2 MDEP3 MDEP4} {set eeg [expr {$eeg + [tc::size $devices $name w]}]}
+    set counts [dict create diode [expr {round($diode / $wu)}] eeg [expr {round($eeg / $wu)}] \
         fixed [expr {round([tc::size $devices MFP w] / $wu)}]]
-    set total [expr {[dict get $counts diode] + [dict get $counts fixed]}]
     for {set bit 0} {$bit < 5} {incr bit} {
-        set n [expr {round([tc::size $devices MLP$bit w] / $wu)}]
-        dict set counts leg$bit $n
-        incr total $n
+        dict set counts leg$bit [expr {round([tc::size $devices MLP$bit w] / $wu)}]
     }
+
+    # The fewest spare units, then the tallest columns: lpf_core sets four
+    # transconductors side by side beside C1, which is the taller.
     set rows 0
-    for {set r 12} {$r <= 40} {incr r} {
-        if {$total % $r == 0 && ![catch {tc::plan_columns $counts $r} columns]} {
+    for {set r 40} {$r >= 12} {incr r -1} {
+        if {[catch {tc::plan_columns $counts $r} plan]} continue
+        if {$rows == 0 || [lindex $plan 0] < $spare} {
             set rows $r
-            break
+            lassign $plan spare columns
         }
     }
-    if {$rows == 0} {error "transconductor: no column plan for $total units"}
+    if {$rows == 0} {error "transconductor: no column plan for $counts"}
 
     # NMOS ARRAYS
+    # Legs and fixed units leave the arrays downward to tracks of their own
+    # below them and rise at the outer edges.
+    set bottom [dict create leg0 0 leg1 1 leg2 2 leg3 3 leg4 4 fixed 5]
     set x0 5.5
-    set y0 [expr {2.0 + 5 * $tc::track_pitch + 0.8}]
+    set y0 [expr {2.0 + [dict size $bottom] * $tc::track_pitch + 0.8}]
     set px [expr {$lu + 1.0}]
     set ncol [expr {[llength $columns] + 2}]
     set ring_right [expr {$x0 + 1.4 + $lu + 0.58 + ($ncol - 1) * $px + 1.4}]
-    set tc::width [tc::g [expr {2.0 * ($ring_right + 1.0)}]]
+
+    # the output stacks of row 3 set the least width, the arrays the rest
+    set stack_pitch 23.0
+    set stack_overhang 11.0
+    set least [expr {2.0 * (7.5 * $stack_pitch + $stack_overhang + 7.0)}]
+    set tc::width [tc::g [expr {max(2.0 * ($ring_right + 1.0), $least)}]]
     set xm [expr {$tc::width / 2.0}]
     foreach side {p n} {
         set tc::flip [expr {$side eq "n"}]
-        set nets [dict create ns ns diode d$side fixed sum$side]
+        set nets [dict create ns ns diode d$side eeg d${side}e fixed sum$side]
         for {set bit 0} {$bit < 5} {incr bit} {dict set nets leg$bit leg$side$bit}
         lassign [tc::nmos_array $columns $rows $wu $lu $x0 $y0 $nets] rx ry downs
         foreach down $downs {
-            lassign $down leg x ytop
-            set bit [string index $leg end]
-            set yb [expr {2.0 + $bit * $tc::track_pitch}]
-            tc::segment leg$side$bit $x $yb $ytop
+            lassign $down kind x ytop
+            set net [dict get $nets $kind]
+            set index [dict get $bottom $kind]
+            set yb [expr {2.0 + $index * $tc::track_pitch}]
+            tc::segment $net $x $yb $ytop
             tc::via2 $x $yb
-            set xr [tc::X [expr {2.0 + 0.5 * $bit}]]
+            set xr [tc::X [expr {2.0 + 0.5 * $index}]]
             tc::arect metal3 [expr {min($x, $xr) - 0.165}] [expr {$yb - 0.165}] [expr {max($x, $xr) + 0.165}] [expr {$yb + 0.165}]
-            tc::stub leg$side$bit $xr $yb via2
+            tc::stub $net $xr $yb via2
         }
         tc::stub vss [tc::X [expr {$x0 + 0.3}]] [expr {$ry - 0.3}] via1
     }
     set tc::flip 0
 
     # CHANNEL
-    set order {ns dp dn sump sumn vss legp0 legp1 legp2 legp3 legp4 legn0 legn1 legn2 legn3 legn4
-        vdd pbias en code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4
+    set order {ns dp dn dpe dne sump sumn vss legp0 legp1 legp2 legp3 legp4 legn0 legn1 legn2 legn3 legn4
+        vdd pbias en eeg code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4
         vcas vcasb csp csn outp outn cmc sp sn inp inn rdm mtp_1 mtp_2 mtn_1 mtn_2}
     for {set k 1} {$k < 8} {incr k} {lappend order mop_$k mon_$k}
     set tc::channel_y [expr {$ry + 1.5}]
@@ -695,7 +822,7 @@ proc draw_transconductor {netlist} {
     tc::stack_row $xm 3 28.0 $wt $lt $y4 s mt pbias 10.5 [expr {-2.5 * 28.0 - 5.0}]
 
     # ROW 3: output source stacks, p and n alternating
-    tc::stack_row $xm 8 23.0 $wo $lo $y3 cs mo cmc 11.0 -5.0
+    tc::stack_row $xm 8 $stack_pitch $wo $lo $y3 cs mo cmc $stack_overhang -5.0
 
     # ROW 2: cascode bias stack, lvt cascodes, code inverters
     set strips [list vcas]
@@ -725,6 +852,7 @@ proc draw_transconductor {netlist} {
         set cursor [tc::mos_pair $devices [list MSP$bit MSN$bit] $cursor $y1 [list legp$bit sump] code$bit 1.0]
     }
     set cursor [tc::mos_pair $devices {MCP MCN} $cursor $y1 {sump outp} vcas 1.3]
+    set cursor [tc::mos_pair $devices {MWP MWN} $cursor $y1 {dp dpe} eeg 1.0]
     set cursor [expr {$xm - 18.0}]
     for {set bit 0} {$bit < 5} {incr bit} {
         set cursor [tc::mos_single $devices MIVN$bit $cursor $y1 [list vss codeb$bit] code$bit 1.0]
@@ -742,6 +870,11 @@ proc draw_transconductor {netlist} {
         set yt [dict get $tc::tracks $net]
         tc::pin $net metal3 0.2 $yt
         tc::pin $net metal3 [expr {$tc::width - 0.2}] $yt
+    }
+    foreach net $tc::links {
+        set yt [dict get $tc::tracks $net]
+        tc::pin $net metal3 [expr {$tc::link_gap + 0.2}] $yt
+        tc::pin $net metal3 [expr {$tc::width - $tc::link_gap - 0.2}] $yt
     }
     set clashes [tc::check_segments]
     foreach clash $clashes {puts "transconductor: metal2 clash $clash"}
@@ -1133,7 +1266,7 @@ proc core::port_label {net layer x1 y1 x2 y2} {
 proc draw_core {} {
     variable core::pitch
     variable core::margin
-    foreach name {inp inn outp outn cmc vss vdd en pbias code0 code1 code2 code3 code4} {
+    foreach name {inp inn outp outn cmc vss vdd en eeg pbias code0 code1 code2 code3 code4} {
         set gm($name) [lindex [core::pin transconductor $name] 0]
         set rail($name) [lindex [core::pin transconductor $name] 1]
     }
@@ -1234,11 +1367,19 @@ proc draw_core {} {
     }
     tc::arect metal3 $xu [expr {$y0 + $rail(vdd) - 0.165}] [expr {$xu + 0.5}] [expr {$y0 + $rail(en) + 0.165}]
 
+    # eeg joined across the seams, as each transconductor's track stops short of its edges
+    set yeeg [expr {$y0 + $rail(eeg)}]
+    for {set k 1} {$k < 4} {incr k} {
+        set x [expr {$x0 + $k * $width}]
+        tc::arect metal3 [expr {$x - 1.0}] [expr {$yeeg - 0.165}] [expr {$x + 1.0}] [expr {$yeeg + 0.165}]
+    }
+
     # PORTS
     foreach net {vss vdd pbias code0 code1 code2 code3 code4} {
         set yr [expr {$y0 + $rail($net)}]
         core::port_label $net metal3 $x0 [expr {$yr - 0.165}] [expr {$x0 + 1.0}] [expr {$yr + 0.165}]
     }
+    core::port_label eeg metal3 [expr {$x0 + 0.5}] [expr {$yeeg - 0.165}] [expr {$x0 + 1.5}] [expr {$yeeg + 0.165}]
     foreach net {n1p n1n} {
         core::port_label $net metal3 [expr {$xa1 + 1.0}] [expr {$y($net) - 0.22}] [expr {$xa1 + 2.0}] [expr {$y($net) + 0.22}]
     }
