@@ -365,6 +365,7 @@ proc tc::plan_columns {counts rows} {
     return [list $spare $order]
 }
 
+# every order of up to six columns; a longer list keeps the order given
 proc tc::permutations {items} {
     if {[llength $items] > 6} {return [list $items]}
     if {[llength $items] <= 1} {return [list $items]}
