@@ -8,9 +8,9 @@ CORNERS ?= tt
 
 .PHONY: crossings mismatch drift
 
-# each block's shortest bench and the whole calibration at the four crossings
+# each block's shortest bench, the EEG noise and the whole calibration at the four crossings
 crossings: all
-	signoff sim benches/crossings.toml alpha cmfb idd startup noise calibrate --corner $(CROSSINGS) -j 3 --out $(BUILD)/crossings
+	signoff sim benches/crossings.toml alpha cmfb idd startup noise noise_eeg calibrate --corner $(CROSSINGS) -j 3 --out $(BUILD)/crossings
 
 # calibrate over fixed-seed mismatch samples at each of CORNERS (make mismatch SAMPLES=2
 # for a quick check, CORNERS=ss_cold for the slow corner, JOBS=8 where nothing else runs)
