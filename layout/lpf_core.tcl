@@ -1,5 +1,7 @@
 # TRANSCONDUCTOR
 
+source [file join [pwd] layout netlist.tcl]
+
 namespace eval tc {
     variable flip 0
     variable width 0
@@ -221,37 +223,6 @@ proc tc::ring {kind x1 y1 x2 y2 {wide 0.6}} {
 }
 
 # NETLIST
-
-proc tc::read_netlist {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    set devices [dict create]
-    foreach line [split $text "\n"] {
-        if {![regexp {^[Xx](\S+)\s+(.*)$} $line -> name rest]} continue
-        set fields [regexp -all -inline {\S+} $rest]
-        set nets {}
-        set params [dict create]
-        set model ""
-        foreach field $fields {
-            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
-                dict set params [string tolower $key] $value
-            } elseif {$model eq "" && [string match sky130_* $field]} {
-                set model [string range $field 15 end]
-            } elseif {$model eq ""} {
-                lappend nets $field
-            }
-        }
-        dict set devices [string toupper $name] [dict create nets $nets model $model \
-            w [dict get $params w] l [dict get $params l]]
-    }
-    return $devices
-}
-
-proc tc::size {devices name key} {
-    return [dict get $devices $name $key]
-}
 
 # NMOS UNIT ARRAYS
 
@@ -586,8 +557,8 @@ proc tc::pin {net layer x y} {
 proc tc::mos_pair {devices names start yc strips gate gate_offset {device nfet_01v8}} {
     variable flip
     lassign $names pname nname
-    set w [size $devices $pname w]
-    set l [size $devices $pname l]
+    set w [netlist::size $devices $pname w]
+    set l [netlist::size $devices $pname l]
     set stubs [mos_stubs $w $l 1 $yc $strips $gate $gate_offset]
     set x [fit $start $stubs]
     foreach side {p n} name [list $pname $nname] {
@@ -599,15 +570,15 @@ proc tc::mos_pair {devices names start yc strips gate gate_offset {device nfet_0
             foreach net $strips {lappend nets [other $net]}
             set g [other $gate]
         }
-        mos $device [size $devices $name w] [size $devices $name l] 1 $x $yc $nets $g $gate_offset
+        mos $device [netlist::size $devices $name w] [netlist::size $devices $name l] 1 $x $yc $nets $g $gate_offset
     }
     set flip 0
     return [expr {$x + ($l + 0.29) / 2.0 + $gate_offset + 1.0}]
 }
 
 proc tc::mos_single {devices name start yc strips gate gate_offset {device nfet_01v8} {fingers 1}} {
-    set w [expr {[size $devices $name w] / $fingers}]
-    set l [size $devices $name l]
+    set w [expr {[netlist::size $devices $name w] / $fingers}]
+    set l [netlist::size $devices $name l]
     set stubs [mos_stubs $w $l $fingers $yc $strips $gate $gate_offset]
     set x [fit $start $stubs 0]
     mos $device $w $l $fingers $x $yc $strips $gate $gate_offset
@@ -650,7 +621,7 @@ proc tc::stack_row {xm count pitch w l y first inner gate overhang gate_offset} 
 }
 
 proc draw_transconductor {netlist} {
-    set devices [tc::read_netlist $netlist]
+    set devices [dict get [netlist::load $netlist] devices]
     set tc::requests {}
     set tc::segments {}
     set tc::flip 0
@@ -660,16 +631,16 @@ proc draw_transconductor {netlist} {
     snap internal
 
     # unit counts from the leg widths
-    set wu [tc::size $devices MLP0 w]
-    set lu [tc::size $devices MLP0 l]
+    set wu [netlist::size $devices MLP0 w]
+    set lu [netlist::size $devices MLP0 l]
     set diode 0.0
-    foreach name {MDP1 MDP2 MDP3 MDP4} {set diode [expr {$diode + [tc::size $devices $name w]}]}
+    foreach name {MDP1 MDP2 MDP3 MDP4} {set diode [expr {$diode + [netlist::size $devices $name w]}]}
     set eeg 0.0
-    foreach name {MDEP1 MDEP2 MDEP3 MDEP4} {set eeg [expr {$eeg + [tc::size $devices $name w]}]}
+    foreach name {MDEP1 MDEP2 MDEP3 MDEP4} {set eeg [expr {$eeg + [netlist::size $devices $name w]}]}
     set counts [dict create diode [expr {round($diode / $wu)}] eeg [expr {round($eeg / $wu)}] \
-        fixed [expr {round([tc::size $devices MFP w] / $wu)}]]
+        fixed [expr {round([netlist::size $devices MFP w] / $wu)}]]
     for {set bit 0} {$bit < 5} {incr bit} {
-        dict set counts leg$bit [expr {round([tc::size $devices MLP$bit w] / $wu)}]
+        dict set counts leg$bit [expr {round([netlist::size $devices MLP$bit w] / $wu)}]
     }
 
     # The fewest spare units, then the tallest columns: lpf_core sets four
@@ -734,20 +705,20 @@ proc draw_transconductor {netlist} {
     set ywell [expr {$yu + 7.3}]
     set y2 [expr {$yu + 11.3}]
     set y3 [expr {$y2 + 4.5}]
-    set wo [tc::size $devices MOP1 w]
-    set lo [tc::size $devices MOP1 l]
-    set wt [tc::size $devices MTP1 w]
-    set lt [tc::size $devices MTP1 l]
+    set wo [netlist::size $devices MOP1 w]
+    set lo [netlist::size $devices MOP1 l]
+    set wt [netlist::size $devices MTP1 w]
+    set lt [netlist::size $devices MTP1 l]
     set y4 [expr {$y3 + $wo / 2.0 + 2.0 + $wt / 2.0 + 0.5}]
     set ytop_well [expr {$y4 + $wt / 2.0 + 2.0}]
     set y5 [expr {$ytop_well + 2.0 + 16.6}]
-    set wi [expr {[tc::size $devices MIP w] / 2.0}]
-    set li [tc::size $devices MIP l]
+    set wi [expr {[netlist::size $devices MIP w] / 2.0}]
+    set li [netlist::size $devices MIP l]
     # resistor halves, segment for segment as in the schematic
     set count [llength [dict keys $devices RD*]]
     if {$count < 2 || $count % 2} {error "degeneration resistor needs an even count of segments, not $count"}
     set nseg [expr {$count / 2}]
-    set lseg [tc::size $devices RD1 l]
+    set lseg [netlist::size $devices RD1 l]
     set ytop [tc::g [expr {$y5 + max($lseg / 2.0 + 2.2, 13.8) + 1.5}]]
 
     # ROW 5: input quad, resistor halves, Miller capacitors
@@ -829,10 +800,10 @@ proc draw_transconductor {netlist} {
     set strips [list vcas]
     for {set k 1} {$k < 8} {incr k} {lappend strips ""}
     lappend strips vdd
-    set lg [tc::size $devices MGP1 l]
-    set stubs [tc::mos_stubs [tc::size $devices MGP1 w] $lg 8 $y2 $strips pbias [expr {($lg + 0.29) * 1.5}]]
+    set lg [netlist::size $devices MGP1 l]
+    set stubs [tc::mos_stubs [netlist::size $devices MGP1 w] $lg 8 $y2 $strips pbias [expr {($lg + 0.29) * 1.5}]]
     set x [tc::fit $xm $stubs 0]
-    tc::mos pfet_01v8 [tc::size $devices MGP1 w] $lg 8 $x $y2 $strips pbias [expr {($lg + 0.29) * 1.5}]
+    tc::mos pfet_01v8 [netlist::size $devices MGP1 w] $lg 8 $x $y2 $strips pbias [expr {($lg + 0.29) * 1.5}]
     set cursor 8.0
     set cursor [tc::mos_pair $devices {MKP MKN} $cursor $y2 {csp outp} pbias 1.3 pfet_01v8_lvt]
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -927,24 +898,14 @@ proc capacitor_pin {name layer index x0 y0 x1 y1} {
 # Returns side (um) and the unit counts of the half with its top plate on a
 # (forward) and on b (reverse). Shorted units are dummies and are left out.
 proc capacitor_counts {netlist} {
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
     set result [dict create side 0 length 0 forward 0 reverse 0]
-    foreach line [split $text "\n"] {
-        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> top bottom rest]} {
-            continue
-        }
-        set count 1
-        foreach token $rest {
-            if {[regexp -nocase {^(w|l|m)=([0-9.eE+-]+)$} $token -> key value]} {
-                switch -- [string tolower $key] {
-                    w {dict set result side $value}
-                    l {dict set result length $value}
-                    m {set count [expr {int($value)}]}
-                }
-            }
-        }
+    dict for {name device} [dict get [netlist::load $netlist] devices] {
+        if {[dict get $device model] ne "cap_mim_m3_1"} continue
+        lassign [dict get $device nets] top bottom
+        set params [dict get $device params]
+        dict set result side [dict get $params w]
+        dict set result length [dict get $params l]
+        set count [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
         if {$top eq "a" && $bottom eq "b"} {
             dict incr result forward $count
         } elseif {$top eq "b" && $bottom eq "a"} {

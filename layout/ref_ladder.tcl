@@ -1,6 +1,7 @@
 # REFERENCE LADDER
 
 source [file join [pwd] layout shapes.tcl]
+source [file join [pwd] layout netlist.tcl]
 
 namespace eval ladder {
     namespace import ::shape::*
@@ -22,36 +23,6 @@ proc ladder::place {cell x y} {
 }
 
 # NETLIST
-
-proc ladder::read_netlist {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    set devices [dict create]
-    set ports {}
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
-            set ports [regexp -all -inline {\S+} $names]
-            continue
-        }
-        if {![regexp {^[Xx](\S+)\s+(.*)$} $line -> name rest]} continue
-        set nets {}
-        set model ""
-        set params [dict create]
-        foreach field [regexp -all -inline {\S+} $rest] {
-            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
-                dict set params [string tolower $key] $value
-            } elseif {$model eq "" && [string match sky130_* $field]} {
-                set model [string range $field 14 end]
-            } elseif {$model eq ""} {
-                lappend nets $field
-            }
-        }
-        dict set devices [string toupper $name] [dict create nets $nets model $model params $params]
-    }
-    return [list $ports $devices]
-}
 
 # Follows the series string from vrefp and splits it at the taps. Segments with
 # both ends on one net are the dummies.
@@ -118,7 +89,9 @@ proc ladder::assign_tracks {connections} {
 proc draw_ladder {netlist} {
     variable ladder::track_pitch
     variable ladder::clearance
-    lassign [ladder::read_netlist $netlist] ports devices
+    set parsed [netlist::load $netlist]
+    set ports [dict get $parsed ports]
+    set devices [dict get $parsed devices]
     lassign [ladder::parts $devices] parts dummies bottom_net
     set unit [llength [lindex $parts 0]]
     set first [lindex $parts 0 0]
