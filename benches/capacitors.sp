@@ -1,5 +1,9 @@
 C1, C2 and C_rep from their extractions, between plates and from each plate to vss
 
+* The arrays use no supply. The corner's supply is set for every deck, so it is
+* defined here and left unconnected.
+vdd vdd 0 {vdd}
+
 * DRIVEN PLATES
 * A plate driven with the other held at AC ground draws the floating capacitance
 * through the other plate's source, and the plate's own capacitance to vss on top.
