@@ -434,27 +434,43 @@ differential mode) and the ADC load.
    * - Capacitor
      - Units of 0.25 pF
      - Drawn (pF)
-     - Extracted a to b, tt (pF)
+     - a to b, tt (pF)
+     - a to b, ss_cold (pF)
+     - a to b, ff_hot (pF)
+     - a, b to vss (fF)
    * - C1 (integrator_c1, halves of 221)
      - 442
      - 110.5
-     - 113.0
+     - 113.03
+     - 127.84
+     - 99.22
+     - 917, 908
    * - C2 (integrator_c2, halves of 107)
      - 214
      - 53.5
-     - 54.7
+     - 54.73
+     - 61.90
+     - 48.04
+     - 466, 460
    * - C_rep (integrator_crep, halves of 81)
      - 162
      - 40.5
-     - 41.5
+     - 41.43
+     - 46.86
+     - 36.37
+     - 358, 352
 
-The extracted values are from an ngspice AC run at tt on the cells' own
-extractions (scratch decks of the layout work, not kept in the project; C_rep
-was read at 167 units as 42.81 pF and is scaled here to 162). Nearly all of
-the excess (2.5 pF on C1, 1.2 pF on C2, 1.0 pF on C_rep) is Magic's count of
-the met4 over each unit as met3 to met4 overlap, although the capacitor's
-top plate lies between them. The bottom plate to ground is 916 and 908 fF on
-C1's a and b, and 466 and 460 fF on C2's.
+The extracted values come from ``make capacitors``, an AC run at 1 kHz on
+Magic's extraction of each array at the three corners (the kit's
+capacitance corner moves the MIM by about +13 and -12 percent). Each plate is
+driven in turn with the other held at AC ground, so the current through the
+other plate's source is the floating capacitance and the rest is the driven
+plate's own capacitance to vss, which the extraction gives as wiring and
+does not change with the corner. Nearly all of the excess over the drawn
+value at tt (2.5 pF on C1, 1.2 pF on C2, 0.9 pF on C_rep) is Magic's count
+of the met4 over each unit as met3 to met4 overlap, although the
+capacitor's top plate lies between them. The three arrays keep the same
+ratios at every corner: C1 / C2 is 2.065 and C_rep / sqrt(C1 C2) is 0.5268.
 
 Layout
 ------
