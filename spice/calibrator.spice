@@ -35,9 +35,16 @@ xchop_out4 ron capa chop chopn vdd vss switch_tg
 * drawn value, as C1 and C2 do.
 xcrep capa capb vss integrator_crep
 
-* PRECHARGE TO -VREF
-xpre_a capa vrefn precharge prechargen vdd vss switch_tg
-xpre_b capb vrefp precharge prechargen vdd vss switch_tg
+* PRECHARGE
+* -Vref across C_rep in ECG mode and -Vs from the taps in EEG mode, so the
+* threshold halves with the replica's Gm. The precharge switch stays next to
+* C_rep, so its charge injection is the same in both modes.
+xpre_a capa prea precharge prechargen vdd vss switch_tg
+xpre_b capb preb precharge prechargen vdd vss switch_tg
+xref_a prea vrefn moden mode vdd vss switch_tg
+xref_b preb vrefp moden mode vdd vss switch_tg
+xtap_a prea tapn mode moden vdd vss switch_tg
+xtap_b preb tapp mode moden vdd vss switch_tg
 
 * DECISION
 xcomparator capa capb strobe cmp cmpn vdd vss strongarm

@@ -163,11 +163,15 @@ def switch_tg():
 
 
 # REFERENCE LADDER
-# A segment is rcon (590 ohm for its two heads) plus 1112.41 ohm per um of body at tt,
-# so sixteen 74.6 um segments (1.3372 Mohm) stand for the four 300 um segments of the
-# first ladder (1.3373 Mohm) within 0.01 percent, and the layout is near square.
-SEGMENTS_PER_UNIT = 16
-SEGMENT_LENGTH = 74.6  # um at W = 0.35, 83.6 kohm with its heads, so a unit is 1.337 Mohm
+# A unit is 83.6 kohm, so the taps (63 kohm each, 84 kohm between them) can
+# precharge C_rep to -Vs in EEG mode within the two cycles of precharge: about
+# 11 time constants with the switches. The units of 1.337 Mohm drawn first gave
+# 54 us against those 61 us. A segment is rcon (254.8 ohm for its two heads)
+# plus 230.05 ohm per um of body at tt, and four segments of W = 1.41 um keep
+# each unit's area, so its mismatch, near that of the first ladder.
+SEGMENTS_PER_UNIT = 4
+SEGMENT_WIDTH = "1p41"
+SEGMENT_LENGTH = 89.7  # um, 20.89 kohm with its heads, so a unit is 83.56 kohm
 
 
 def ref_ladder():
@@ -176,14 +180,14 @@ def ref_ladder():
     symbol(HERE / "ref_ladder.sym", "ref_ladder", left, right)
     s = Schematic()
     ports(s, left + right)
-    s.text(-600, -560, "R, 2R, R ladder of equal 1.337 Mohm res_high_po units, 2R as two units in series", 0.35)
-    s.text(-600, -520, f"each unit is {SEGMENTS_PER_UNIT} segments of {SEGMENT_LENGTH} um at W = 0.35 um; "
+    s.text(-600, -560, "R, 2R, R ladder of equal 83.6 kohm res_high_po units, 2R as two units in series", 0.35)
+    s.text(-600, -520, f"each unit is {SEGMENTS_PER_UNIT} segments of {SEGMENT_LENGTH} um at W = 1.41 um; "
            "layout/ref_ladder.tcl interdigitates R, 2R and R segment by segment", 0.25)
     s.text(-600, -490, "with a dummy segment at each end of the array (rdummy1, rdummy2, both ends on vss)", 0.25)
 
     # enable switch
-    s.mos("n", "Mswitch", -100, 200, 4, 0.15, "bottom", "en", "vrefn", "vss",
-          "at vrefn the gate has 1.2 V of drive even at 1.62 V: about 0.3 kohm against 5.3 Mohm")
+    s.mos("n", "Mswitch", -100, 200, 16, 0.15, "bottom", "en", "vrefn", "vss",
+          "at vrefn the gate has 1.2 V of drive even at 1.62 V: about 80 ohm against 334 kohm")
     s.text(-300, 300, "en low opens the bottom, so the ladder rests at vrefp with no current", 0.2)
     s.text(-300, 330, "vdd is not used inside the cell and is kept for the common port order", 0.2)
     s.text(-300, 360, "tapp and tapn carry no estimated wire load: the drawn ladder's extraction holds it", 0.2)
@@ -193,14 +197,16 @@ def ref_ladder():
     taps = {SEGMENTS_PER_UNIT: "tapp", 3 * SEGMENTS_PER_UNIT: "tapn", 4 * SEGMENTS_PER_UNIT: "bottom"}
     for index in range(1, 4 * SEGMENTS_PER_UNIT + 1):
         chain.append(taps.get(index, f"n{index}"))
-    attributes = "name={name}\nW=0.35\nL=" + str(SEGMENT_LENGTH) + "\nmodel=res_high_po_0p35\nspiceprefix=X\nmult=1"
+    model = f"res_high_po_{SEGMENT_WIDTH}"
+    attributes = ("name={name}\nW=" + SEGMENT_WIDTH.replace("p", ".") + "\nL=" + str(SEGMENT_LENGTH) +
+                  "\nmodel=" + model + "\nspiceprefix=X\nmult=1")
     for index in range(4 * SEGMENTS_PER_UNIT):
         x = 200 + 100 * (index % 16)
         y = -200 + 140 * (index // 16)
-        s.device("sky130_fd_pr/res_high_po_0p35.sym", x, y, attributes.format(name=f"R{index + 1}"),
+        s.device(f"sky130_fd_pr/{model}.sym", x, y, attributes.format(name=f"R{index + 1}"),
                  RES_PINS, {"p": chain[index], "m": chain[index + 1], "b": "vss"})
     for index, x in ((1, 100), (2, 1800)):
-        s.device("sky130_fd_pr/res_high_po_0p35.sym", x, -200, attributes.format(name=f"Rdummy{index}"),
+        s.device(f"sky130_fd_pr/{model}.sym", x, -200, attributes.format(name=f"Rdummy{index}"),
                  RES_PINS, {"p": "vss", "m": "vss", "b": "vss"})
     s.write(HERE / "ref_ladder.sch")
 
