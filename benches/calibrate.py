@@ -216,7 +216,7 @@ def figure(figures, name):
 
 def restart_ms(figures, trials=TRIALS):
     """Time from the eeg change to the second done, in ms, once the events show one whole restart."""
-    events = [("the first done", "t_done"), ("the last trial before the change", f"t_strobe{trials}"),
+    events = [("the last trial before the change", f"t_strobe{trials}"), ("the first done", "t_done"),
               ("the eeg change", "t_change"), ("done falling", "t_undone"),
               ("the first trial after the change", f"t_strobe{trials + 1}"),
               ("the last trial", f"t_strobe{2 * trials}"), ("the second done", "t_done2")]

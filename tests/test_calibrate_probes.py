@@ -58,10 +58,10 @@ MS = 1e-3
 
 
 def events(**changes):
-    """The events of a mode change: ECG done at 7.4 ms, eeg at 7.74 ms, EEG done at 15.10 ms."""
-    figures = {"t_done": 7.4 * MS, "t_change": 7.74 * MS, "t_undone": 7.77 * MS, "t_done2": 15.10 * MS}
+    """The events of a mode change: ECG done at 7.42 ms, eeg at 7.74 ms, EEG done at 15.10 ms."""
+    figures = {"t_done": 7.42 * MS, "t_change": 7.74 * MS, "t_undone": 7.77 * MS, "t_done2": 15.10 * MS}
     for index in range(1, 6):
-        figures[f"t_strobe{index}"] = (2.5 + index * 1.0) * MS
+        figures[f"t_strobe{index}"] = (2.5 + index * 0.97) * MS
         figures[f"t_strobe{index + 5}"] = (10.0 + index * 1.0) * MS
     figures.update(changes)
     return figures
@@ -73,7 +73,8 @@ def test_restart_is_timed_from_the_change_to_the_second_done():
 
 
 @pytest.mark.parametrize("changes", [
-    {"t_change": 7.3 * MS},                        # eeg rose before the first done
+    {"t_done": 7.3 * MS},                          # done before the last trial
+    {"t_change": 7.4 * MS},                        # eeg rose before the first done
     {"t_undone": 7.70 * MS},                       # done fell before eeg rose
     {"t_strobe5": 7.8 * MS},                       # a first-mode trial after the change
     {"t_strobe6": 7.76 * MS},                      # a trial before done fell
