@@ -24,7 +24,7 @@ PERIODS = 8
 def main():
     try:
         header, netlist, workdir, vdd = environment()
-        blocks, nodes, card = characterise(header, netlist, vdd, workdir)
+        blocks, nodes, card = characterise(header, netlist, vdd, workdir, modes=("ecg",))
         cutoffs, _ = run_model(range(32), card, nodes, vdd, workdir, stem="model_code")
         code = nearest_code(cutoffs)
         source = f"vdiff diff 0 sin(0 {AMPLITUDE} {FUNDAMENTAL})"

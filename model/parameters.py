@@ -328,12 +328,17 @@ def node_capacitances(header, netlist, workdir):
 # MODEL CARD
 
 def model_card(blocks, name="transconductor_card"):
-    """Model card with the parameters of each mode, from BLOCKS = {mode: transconductor figures}."""
-    missing = [mode for mode in MODES if mode not in blocks]
-    if missing:
-        raise MeasureError(f"the model card needs figures of every mode, {', '.join(missing)} missing")
+    """Model card from BLOCKS = {mode: transconductor figures}, for the modes measured.
+
+    A mode left out keeps the model's default parameters, so a run in that
+    mode must be refused (card_modes).
+    """
+    if not blocks or any(mode not in MODES for mode in blocks):
+        raise MeasureError(f"the model card takes figures of {' and '.join(MODES)}, not {', '.join(blocks) or 'none'}")
     fields = [f"vref={ALPHA_INPUT}"]
     for mode in MODES:
+        if mode not in blocks:
+            continue
         block = blocks[mode]
         fields += [f"gm_{mode}{code}={value:.6e}" for code, value in enumerate(block["gm"])]
         fields += [f"gout_{mode}{code}={value:.6e}" for code, value in enumerate(block["gout"])]
@@ -341,6 +346,11 @@ def model_card(blocks, name="transconductor_card"):
     lines = [f".model {name} transconductor_model"]
     lines += ["+ " + " ".join(fields[start:start + 4]) for start in range(0, len(fields), 4)]
     return "\n".join(lines) + "\n"
+
+
+def card_modes(text):
+    """The modes whose measured parameters a model card carries."""
+    return [mode for mode in MODES if re.search(rf"\bgm_{mode}0=", text)]
 
 
 def capacitance_parameters(nodes):

@@ -136,7 +136,14 @@ def bench(vdd, mode):
     return BENCH.format(vdd=vdd, eeg_level=parameters.mode_level(mode, vdd))
 
 
+def check_card(card, mode):
+    """A model run in a mode that the card was not measured in would use the model's defaults."""
+    if mode not in parameters.card_modes(Path(card).read_text()):
+        raise MeasureError(f"{card} carries no {mode} parameters")
+
+
 def run_model(codes, card, nodes, vdd, workdir, stem="model", mode="ecg"):
+    check_card(card, mode)
     started = time.monotonic()
     run_deck(MODEL.format(library=parameters.osdi_library(), card=card, root=ROOT,
                           capacitances=parameters.capacitance_parameters(nodes), bench=bench(vdd, mode),
@@ -159,15 +166,16 @@ def environment():
         raise MeasureError(f"{missing} is not set; run under signoff") from None
 
 
-def characterise(header, netlist, vdd, workdir):
-    """The transconductor in both modes and the node capacitances, and the model card made from them."""
-    blocks = {mode: parameters.transconductor(header, netlist, vdd, workdir, mode) for mode in parameters.MODES}
+def characterise(header, netlist, vdd, workdir, modes=parameters.MODES):
+    """The transconductor in the given modes and the node capacitances, and the model card made from them."""
+    blocks = {mode: parameters.transconductor(header, netlist, vdd, workdir, mode) for mode in modes}
     nodes = parameters.node_capacitances(header, netlist, workdir)
     return blocks, nodes, write_card(blocks, nodes, workdir)
 
 
 def run_model_transient(code, card, nodes, vdd, workdir, source, step, stop, models="", stem="transient", mode="ecg"):
     """The model filter at one code with a differential source on node diff; vin and vout go to STEM.txt."""
+    check_card(card, mode)
     table = workdir / f"{stem}.txt"
     codes = "\n".join(f"vcode{bit} code{bit} 0 {level}" for bit, level in enumerate(parameters.code_levels(code, vdd)))
     started = time.monotonic()
@@ -191,6 +199,7 @@ def nearest_code(cutoffs_by_code, target=150.0):
 
 def run_model_noise(code, card, nodes, vdd, workdir, stem="model_noise", mode="ecg"):
     """Integrated output noise of the model filter from 0.5 Hz to 1 kHz, in volts."""
+    check_card(card, mode)
     steps = "\n".join([parameters.alter_code(code, vdd), "noise v(outp, outn) vinp dec 20 0.5 1k 1",
                         "print onoise_total"])
     text = run_deck(MODEL.format(library=parameters.osdi_library(), card=card, root=ROOT,

@@ -117,11 +117,22 @@ def test_model_card_carries_every_code_of_both_modes():
     assert card.count("gout_eeg") == 32
 
 
-def test_model_card_needs_both_modes():
+def test_a_card_of_one_mode_refuses_the_other(tmp_path):
     block = {"gm": [1e-9] * 32, "gout": [1e-12] * 32, "alpha": 0.004, "tau": 9e-6, "noise_white": 1e-12,
              "noise_flicker": 1e-10}
+    card = parameters.model_card({"ecg": block})
+    assert "gm_ecg31=" in card and "gm_eeg" not in card
+    assert parameters.card_modes(card) == ["ecg"]
+    assert parameters.card_modes(parameters.model_card({"eeg": block})) == ["eeg"]
+    path = tmp_path / "card.spice"
+    path.write_text(card)
+    runs.check_card(path, "ecg")
     with pytest.raises(MeasureError):
-        parameters.model_card({"ecg": block})
+        runs.check_card(path, "eeg")
+    with pytest.raises(MeasureError):
+        parameters.model_card({})
+    with pytest.raises(MeasureError):
+        parameters.model_card({"ECG": block})
 
 
 def test_mode_levels():
