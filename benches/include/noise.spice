@@ -8,11 +8,35 @@ vvcm vcm 0 0.6
 
 .control
 * CODE NEAREST THE TARGET
-let step = 0
-let best = -1
-let best_error = 1e9
-while step < 32
-  alterparam code = $&step
+* The cutoff rises with the code, so a bisection finds the two codes around
+* the target and the nearer one is kept. Control variables carry the results
+* from one AC plot to the next.
+set low = 0
+set high = 31
+let span = 31
+while span > 1
+  let middle = floor(($low + $high) / 2)
+  set step = "$&middle"
+  alterparam code = $step
+  reset
+  ac dec 20 10 2k
+  let gain = db(v(outp) - v(outn))
+  meas ac gain_low find gain at=10
+  let target = gain_low - 3.0103
+  let fc_step = 0
+  meas ac fc_step when gain=$&target
+  if fc_step < $target_hz
+    set low = $step
+  else
+    set high = $step
+  end
+  let span = $high - $low
+end
+
+set best = -1
+set best_error = 1e9
+foreach step $low $high
+  alterparam code = $step
   reset
   ac dec 20 10 2k
   let gain = db(v(outp) - v(outn))
@@ -21,21 +45,20 @@ while step < 32
   let fc_step = 0
   meas ac fc_step when gain=$&target
   let miss = abs(fc_step - $target_hz)
-  if miss < best_error
-    let best_error = miss
-    let best = step
+  if miss < $best_error
+    set best_error = "$&miss"
+    set best = $step
   end
-  let step = step + 1
 end
-echo "noise_code = $&best"
-if best < 0
+echo "noise_code = $best"
+if $best < 0
   echo "noise: no code reaches a 3 dB point near $target_hz Hz"
   quit 1
 end
 
 * INTEGRATED NOISE
 * the points-per-summary count of 1 makes ngspice list each device's total
-alterparam code = $&best
+alterparam code = $best
 reset
 noise v(outp, outn) vinp dec 20 0.5 1k 1
 print all
