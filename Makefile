@@ -18,15 +18,16 @@ help:
 	@echo "make calibrate   whole-circuit calibration at tt (the main job)"
 	@echo "make test        measurement-script and search-logic tests"
 	@echo "make signoff     signoff run on each configuration in signoff/, as CI does"
-	@echo "make corners     whole-circuit calibration at the three corners, for the datasheet plots"
+	@echo "make corners     whole-circuit calibration in both modes at the three corners, for the datasheet plots"
 	@echo "make comparator  StrongARM offset over 30 mismatch samples at the three corners, strongarm extracted"
-	@echo "make crossings   shortest benches and calibrate at the four crossing corners"
+	@echo "make crossings   shortest benches, the EEG noise and calibrate at the four crossing corners"
 	@echo "make mismatch    calibrate over 30 fixed-seed mismatch samples at CORNERS (default tt)"
 	@echo "make drift       calibrate at the three corners, then the held code's cutoff over temperature and supply"
+	@echo "make mode-change calibrate at tt in ECG mode, raise eeg, and calibrate again in EEG mode"
 	@echo "make sweep       cutoff and passband gain at all 32 codes in both modes, model against transistors"
 	@echo "make ecg         10 s ECG-like record in ECG mode and EEG-like record in EEG mode, through the model"
 	@echo "make capacitors  C1, C2 and C_rep read from their extractions at the three corners"
-	@echo "make plots       datasheet plots from the last calibrate run at the three corners"
+	@echo "make plots       datasheet plots from the last make corners"
 	@echo "make noise-density  output noise density at the three corners"
 	@echo "make model-plots doc/code_sweep.png, doc/ecg.png and doc/noise.png from make sweep, ecg and noise-density"
 	@echo "make layout-png  doc/layout.png and doc/layout_calibrator.png from the last layout build"
@@ -55,7 +56,7 @@ signoff: all
 	signoff run signoff/larkgm.toml
 
 corners: all
-	signoff sim signoff/larkgm.toml calibrate --corner tt,ss_cold,ff_hot -j 3
+	signoff sim signoff/larkgm.toml calibrate calibrate_eeg --corner tt,ss_cold,ff_hot -j 6 --out $(BUILD)/corners
 
 # the comparator's row in signoff/lpf_core.toml is at tt; this runs all three corners outside CI
 comparator: all
@@ -70,7 +71,7 @@ $(PLOT_VENV)/.done:
 	touch $@
 
 plots: $(PLOT_VENV)/.done
-	$(PLOT_VENV)/bin/python doc/plots.py build/signoff/larkgm.sim.calibrate/spec/calibrate doc
+	$(PLOT_VENV)/bin/python doc/plots.py $(BUILD)/corners/spec/calibrate $(BUILD)/corners/spec/calibrate_eeg doc
 
 # after make sweep, make ecg and make noise-density
 model-plots: $(PLOT_VENV)/.done
