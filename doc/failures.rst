@@ -208,6 +208,58 @@ Comparator offset of 1.18 mV sigma once drawn
    0.61 mV, because its higher gm/I lifts the gain ahead of the latch. The
    pair is now 40 by 8 um.
 
+EEG mode
+--------
+
+EEG precharge from the ladder's taps too slow
+   In EEG mode C_rep is precharged to -Vs from the ladder's taps. With the
+   first ladder's 1.337 Mohm units each tap is 1.0 Mohm, and against C_rep
+   (41.4 pF extracted) the differential time constant is 55 us, so the two
+   precharge cycles (61 us) would leave about a third of the previous
+   trial's end voltage on C_rep, and the replica's 7.4 nA through the taps
+   would move Vs by 1 percent. The units are now 83.6 kohm (four segments of
+   res_high_po_1p41, 89.7 um, each unit near the old area for matching), so
+   C_rep settles with a time constant of about 4.5 us. The ladder draws
+   1.2 uA, only while rep_en is high, and its enable switch went from 4 to
+   16 um to keep its share of the string.
+
+Second series switch in the ECG precharge path
+   The precharge switch now feeds a node that goes to vrefn and vrefp, or to
+   the taps, through switches on the mode. The replica's current through the
+   extra switch moved every ECG decision margin by +0.38 mV (0.1 percent of
+   Vref) and left the ECG code and cutoff unchanged at tt.
+
+Transconductor array did not divide into rows
+   The second diode makes 262 units a side, and no row count divides them.
+   The script now picks the fewest spare units and then the tallest
+   columns: 33 rows of 8 columns with 2 spare units a side, drawn as
+   dummies on the guard ring. Each column holds a diode part on top and one
+   group of legs below, and the two diodes take alternate pairs of columns
+   (A B B A A B B A), so their units sit at the same heights.
+
+DRC of the redrawn transconductor
+   The tap rows' contacts sat too near the guard ring's own (licon.2 on the
+   fourth and fifth tap rows), and channel tracks with two stubs at one x
+   fell short of met3's minimum area. The tap contacts are pulled in from
+   the ring's, and such tracks are lengthened.
+
+Model bench refused schematic netlists
+   A schematic netlist repeats each leaf under every parent that holds it,
+   and the model's netlist reader failed on the second definition of the
+   transconductor. ngspice keeps the first definition, so the reader now
+   drops an equal repeat and still fails on one that differs.
+
+gmin notes inside printed figures
+   With KLU the EEG sweep of the model bench needed gmin stepping, and
+   ngspice's note about it (on stderr) landed in the middle of a printed
+   figure on stdout, so the figure could not be read. The command benches
+   now keep the two streams in separate files.
+
+Search bench on the model's old ports
+   The search bench's behavioural replica used the model transconductor's
+   ports from before the model took the mode. Its replica now takes the
+   mode on the model's eeg pin, with a Gm list for each mode.
+
 Model
 -----
 
