@@ -217,18 +217,23 @@ table keeps each finding, what was done about it and the run that covers it.
        every analog cell extracted.
      - make mismatch CORNERS=ss_cold, table in the datasheet.
    * - R24
-     - EEG calibration with half of Vs aims at four times the EEG Gm.
+     - EEG calibration with half of Vs would aim the replica at four times
+       the EEG Gm, out of the code range.
      - high
-     - Carried by the EEG mode, which is not built yet.
-     - open until the EEG mode lands.
+     - In EEG mode C_rep is precharged to -Vs from the ladder's taps, so the
+       threshold halves with Gm and the replica keeps its operating point.
+       The ladder's units went to 83.6 kohm so the taps settle C_rep in the
+       two precharge cycles.
+     - calibrate_eeg at the three corners, every analog cell extracted
+       (eeg_cutoff_typical and eeg_cutoff rows, CI); make mode-change.
    * - R25
      - A second mode would not fit CI, and a third configuration would
        put 10 jobs on 8 cores.
      - medium
-     - calibrate halved (R21); .ci/run caps the configurations at 8 jobs
-       together.
-     - CI's duration on a clean clone: 20.7 minutes (commit 42bb3b7, in the
-       datasheet).
+     - calibrate halved (R21) and run with KLU; .ci/run caps the
+       configurations at 8 jobs together.
+     - CI's duration on a clean clone with the EEG rows (datasheet,
+       Simulation time).
    * - R26
      - Merging the degeneration resistor's segments into one drops 199
        contact heads, 2.1 percent of R, and widens the voltage across each
@@ -256,8 +261,28 @@ table keeps each finding, what was done about it and the run that covers it.
      - The fault builds with ``make all``, and the bias layout reads its
        sizes from the netlist.
      - faults check of signoff/larkgm.toml, caught by spec:alpha (CI).
+   * - R29
+     - Dumping half of each leg's units in EEG mode would double the legs'
+       input-referred flicker and put EEG noise near 90 uV.
+     - high
+     - A second diode equal to the first is switched in parallel with each
+       side's diode, so every leg keeps its units at half its current, and
+       the ratio between codes, alpha and Gm / gout stay.
+     - noise_eeg at the three corners (eeg_noise row, CI) and at the four
+       crossings (make crossings), with its largest contributors listed.
+   * - R30
+     - The EEG twins and a macro configuration would not fit CI's 8 jobs
+       and 30 minutes as it ran.
+     - high
+     - Every transient and operating-point bench runs with KLU (never
+       .noise), checked once against the default solver; the noise bench
+       finds its code by bisection; THD characterises only the mode it
+       runs. The macro is the next step.
+     - CI's duration on a clean clone (datasheet, Simulation time).
 
 The move past 84/42 pF, with the larger mirror units, is R14.
 R11 to R19 come from a second review of the first whole circuit and of the
-plan for the drawn core, and R20 to R28 from a review of the first
-signed-off landing and of the plan beyond the specification.
+plan for the drawn core, R20 to R28 from a review of the first
+signed-off landing and of the plan beyond the specification, and R29 and
+R30 from a review of the EEG transconductor and of the plan for the hard
+macro.
