@@ -654,16 +654,13 @@ gives no even order.
 Code sweep
 ~~~~~~~~~~
 
-``make sweep`` runs all 32 codes on the model and on lpf_core extracted at
-the three corners (benches/model_records.toml, bench sweep). It was not run
-again on this design: the figures and the plot below are from its last run,
-with only lpf_core and the transconductor drawn and the merged fingers
-without their count, which the model bench's 0.06 percent or less at codes
-0, 13 and 31 (Performance) now stands for. The model
-stays within 0.027 percent of the transistors at every code and corner.
-Each code step moves the cutoff by 1.3 to 3.9 percent (the binary legs
-against the fixed leg of 31 units), and the passband gain stays between
--0.010 and -0.007 dB.
+``make sweep`` runs all 32 codes in both modes on the model and on lpf_core
+extracted at the three corners (benches/model_records.toml, bench sweep).
+The model stays within 0.062 percent of the transistors at every code,
+mode and corner. Each code step moves the cutoff by 1.6 to 3.3 percent (the
+binary legs against the fixed leg of 31 units), and the passband gain stays
+between -0.009 and -0.006 dB. EEG mode sits at half of ECG's cutoff at every
+code, 0.501 to 0.503 of it.
 
 .. list-table::
    :header-rows: 1
@@ -672,34 +669,38 @@ against the fixed leg of 31 units), and the passband gain stays between
      - tt
      - ss_cold
      - ff_hot
-   * - Cutoff at codes 0 and 31, model (Hz)
-     - 102.6, 204.9
-     - 84.6, 168.0
-     - 126.9, 254.7
-   * - Worst model disagreement (%)
-     - 0.021
-     - 0.018
-     - 0.027
-   * - Model run, 32 AC analyses (s)
-     - 0.065
+   * - ECG cutoff at codes 0 and 31, model (Hz)
+     - 103.1, 207.3
+     - 84.8, 169.8
+     - 127.7, 257.7
+   * - EEG cutoff at codes 0 and 31, model (Hz)
+     - 51.8, 103.9
+     - 42.6, 85.2
+     - 64.1, 129.1
+   * - Worst model disagreement, ECG and EEG (%)
+     - 0.050, 0.050
+     - 0.044, 0.044
+     - 0.060, 0.062
+   * - Model run, 32 AC analyses, ECG (s)
      - 0.070
      - 0.070
-   * - Transistor run, 32 operating points and AC analyses (s)
-     - 93.7
-     - 50.7
-     - 94.4
-   * - Speed ratio
-     - 1443
-     - 722
-     - 1346
+     - 0.054
+   * - Transistor run, 32 operating points and AC analyses, ECG (s)
+     - 111.9
+     - 90.6
+     - 107.4
+   * - Speed ratio, ECG and EEG
+     - 1596, 1739
+     - 1285, 1963
+     - 1987, 2004
 
 Both times are wall time of one ngspice process on one core, measured by
 the bench in the same run, with the three corners running side by side.
 
 .. image:: code_sweep.png
 
-ECG record
-~~~~~~~~~~
+ECG and EEG records
+~~~~~~~~~~~~~~~~~~~
 
 model/ecg_record.py types out a 10 s differential record at 8 kHz from the
 dynamical ECG model of McSharry, Clifford, Tarassenko and Smith ("A
@@ -707,24 +708,41 @@ dynamical model for generating synthetic electrocardiogram signals", IEEE
 Transactions on Biomedical Engineering, 2003), at 72 beats a minute with an
 R wave of 150 mV. Baseline wander (30 mV at 0.15 Hz, 20 mV at 0.27 Hz),
 20 mV of 50 Hz mains, tones at 1.25, 1.9 and 2.7 kHz and 4 mV rms of seeded
-noise between 1 and 3 kHz are added. ``make ecg`` passes it through the
-model at tt (code 14, model cutoff 150.05 Hz) and measure/ecg_error.py
-compares the output with an ideal 150 Hz Butterworth of the same input,
-both limited to 0.5 to 100 Hz, after the first 2 s.
+noise between 1 and 3 kHz are added.
+
+model/eeg_record.py types out an EEG-like record of the same length and
+rate: seeded band-limited theta (4 to 8 Hz, 12 mV rms), alpha (8 to 12 Hz,
+25 mV rms, waxing and waning by half at 0.2 Hz) and beta (13 to 30 Hz,
+8 mV rms) rhythms, electrode drift (40 mV at 0.05 Hz, 25 mV at 0.13 Hz),
+20 mV of 50 Hz mains and 4 mV rms of noise between 1 and 3 kHz.
+
+``make ecg`` passes each through the model at tt in its mode, at the code
+whose model cutoff lies nearest the mode's cutoff, and measure/ecg_error.py
+compares the output with an ideal Butterworth of that cutoff driven by the
+same input. Both are limited to the channel's band (0.5 to 100 Hz for ECG,
+0.5 to 40 Hz for EEG) and compared after the first 2 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - ECG record (make ecg, model, tt)
-     - Value
+   * - Record (make ecg, model, tt)
+     - ECG, ECG mode
+     - EEG, EEG mode
+   * - Code, model cutoff (Hz)
+     - 14, 150.06
+     - 14, 75.28
    * - In-band error, RMS (uV)
-     - 96.9
+     - 95.6
+     - 50.5
    * - In-band error against the ideal in-band output (%)
-     - 0.29
+     - 0.28
+     - 0.17
    * - In-band output, RMS (mV)
      - 33.6
+     - 28.9
    * - Simulation time of the 10 s record (s)
-     - 6.0
+     - 4.0
+     - 2.9
 
 The figures and the plot are from ``make ecg`` on this design, every analog
 cell extracted for the model's parameters.
