@@ -241,7 +241,7 @@ applied one cycle before precharge, while the replica's outputs are free.
    * - apply trial code
      - 1
      - per trial bit
-   * - precharge C_rep to -Vref
+   * - precharge C_rep to -Vref (ECG) or -Vs (EEG)
      - 2
      - per trial bit
    * - integrate, chop at cycle 18
@@ -283,30 +283,12 @@ the cutoff rows):
      - -0.008
      - -0.006
 
-The trim landed about one step high on the first circuit. The replica's
-threshold sat 3.4 percent above the 150 Hz point on average over the
-corners and crossings (schematic, runs of the replica alone at fixed
-codes, checked against the co-simulated decision margins; scratch decks not
-kept in the project). The terms at tt, each as its effect on the
-threshold:
-
-- C_rep of 165 units against the hand value: +2.44 percent.
-- The chop reverses the replica's own Miller capacitors, so they carry no
-  charge into the window: -1.75 percent.
-- The transconductor's mirror pole (about 8 us) loses replica charge at the
-  chop: +1.39 percent.
-- The same pole raises the filter's Q to 0.718: +1.55 percent.
-- Node capacitance, comparator and switches, and Gm at 0.2 V: -0.1 percent
-  together.
-
-On the schematic, 162 units centred the trim. The extracted C1, C2 and their
-wiring then moved every trimmed cutoff down by about 2.7 percent at the same
-code, and C_rep went to 167 units while it stayed schematic. Drawn and
-extracted, C_rep reads 2.3 percent above its drawn value, as C1 and C2 do.
-At 163 units the mean of the three corners and four crossings was +1.04
-percent, with tt at code 15 (153.25 Hz), and at 162 units (40.5 pF drawn,
-halves of 81) it is +0.73 percent, with tt at code 14 (149.99 Hz) and every
-other point on the same code (the calibrate run named under Crossings).
+C_rep is 162 units (40.5 pF drawn, halves of 81), set from calibrate runs
+of the drawn design at the three corners and four crossings so that the
+trim rounds to the nearest code. Its extraction reads 2.3 percent above the
+drawn value, as C1 and C2 do (Capacitors). The mirror pole of the
+transconductor (Model) costs the replica charge at the chop and raises the
+filter's Q, and C_rep's size carries both.
 
 The comparator's offset was measured with C_rep as its load
 (benches/strongarm_offset.sp, bisection over 13 transients for each of 30
@@ -478,19 +460,29 @@ Layout
 ``make layout`` runs one Magic script for each family of cells, which draws
 with the kit's device generators, places and wires by coordinates, and reads
 every device size and count from the leaf netlists, so a sizing change moves
-schematic and layout together. The scripts share only layout/shapes.tcl
-(rectangles, vias and taps on the grid).
+schematic and layout together. The scripts share layout/shapes.tcl
+(rectangles, vias and taps on the grid) and layout/netlist.tcl (the reader
+of a leaf netlist's ports, nets, models and sizes). Moving the four scripts
+onto the shared reader left every GDS unchanged (KLayout XOR of all ten
+cells before and after).
 
 - layout/lpf_core.tcl: the transconductor, the three capacitor arrays (C1,
   C2 and C_rep) and lpf_core.
 
   - Transconductor: the input pair as a common-centroid quad (ABBA, each
     half in its own n-well on its own source), the split tails and output
-    source stacks interdigitated, each side's diode and legs in one array of
-    18 rows of unit fingers with dummy columns at the ends, the sides
-    mirrored, and the resistor as two serpentines beside the quad with a
-    dummy segment at each end. Shared nets run on full-width met3 rails, so
-    four cells abut.
+    source stacks interdigitated, and the resistor as two serpentines beside
+    the quad with a dummy segment at each end. Each side's two diodes and
+    its legs share one array of 33 rows by 8 columns of unit fingers, with
+    dummy columns at the ends and the sides mirrored. Each column holds a
+    part of one diode on top and one group of legs below, and the ECG and
+    EEG diodes take alternate pairs of columns (A B B A A B B A), so both
+    diodes' units sit at the same heights and their centroids lie within
+    0.04 of a column pitch. The two spare units a side are dummies on the
+    guard ring, and the EEG switches sit in the array's first row. Shared
+    nets run on full-width met3 rails, so four cells abut, and eeg runs the
+    cell's width but stops short of its edges, joined across the seams by
+    lpf_core.
   - C1, C2 and C_rep: unit arrays with the two antiparallel halves in a
     checkerboard and a ring of dummy units with both plates on vss. C_rep's
     halves are 81 units each.
@@ -511,9 +503,10 @@ schematic and layout together. The scripts share only layout/shapes.tcl
   the nets swapped, so the latch, the resets, the inverters and the output
   latch are symmetric and both outputs see the same wiring. A common-mode
   track runs between p and q, x and y, and outp and outn.
-- layout/ref_ladder.tcl: R, 2R and R from 64 equal segments of 74.6 um in
-  one array, in the order A B C B B C B A so the three parts share a centre,
-  with a dummy segment at each end and the enable switch beside it.
+- layout/ref_ladder.tcl: R, 2R and R from 16 equal segments of
+  res_high_po_1p41, 89.7 um long, in one array, in the order A B C B B C B A
+  so the three parts share a centre, with a dummy segment at each end and
+  the enable switch beside it.
 
 .. list-table::
    :header-rows: 1
