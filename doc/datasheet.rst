@@ -372,6 +372,37 @@ temperature coefficient sets Gm, so a die trimmed hot and then cooled to
 corner row but not of the 6 percent typical one. Calibrating again after a
 large temperature change removes it.
 
+EEG mode
+--------
+
+A high eeg selects the EEG cutoff of 75 Hz, half of ECG's, with the same
+capacitors, code range and calibration loop.
+
+- Each transconductor switches a second NMOS diode of 100 units, equal to
+  the first and interdigitated with it, in parallel with each side's diode
+  (an nfet of W 4 um, L 0.5 um in series with each). Every leg keeps its
+  units and carries half its current, so Gm halves at every code while the
+  ratio between codes, alpha and Gm / gout stay, and the legs'
+  input-referred flicker noise keeps its ECG value (R29).
+- The replica follows the mode. The threshold Gm Vs T / C_rep = V_pre must
+  halve with Gm, so in EEG mode C_rep is precharged to -Vs from the ladder's
+  taps in place of -Vref (R24). The window of 36 cycles, C_rep and Vs
+  stay, so calibration still ends 7.32 ms after en.
+- cal_search passes eeg through a two-flop synchronizer and drives the
+  filter's mode, the replica's and the precharge switches from a third
+  register, mode, which is low while en is low. It loads at the edge that
+  starts a calibration and after that changes only at a restart.
+- A change of eeg while en is high restarts the search on the third clock
+  edge after the change: done falls, the replica starts again, and the
+  settle window and the five trials run again in the new mode. done rises
+  242 edges after the change (7.35 to 7.39 ms). A change inside the
+  aperture of an edge is taken at that edge or the next, so the restart
+  moves by one cycle and the mode never changes halfway.
+
+The EEG rows are the project's own, in signoff/larkgm.toml: each
+transistor row of the specification again with eeg high, at the same
+corners and limits, around 75 Hz (Performance).
+
 Transconductor
 --------------
 
