@@ -2,12 +2,15 @@ larkgm datasheet
 ================
 
 larkgm is a second-order, fully differential gm-C low-pass with a 150 Hz
-cutoff for the ECG channel of a wearable patch chip on SKY130. Four equal
+cutoff for the ECG channel of a wearable patch chip on SKY130, and a second
+cutoff of 75 Hz for EEG channels, selected by the eeg pin. Four equal
 linearized transconductors and two floating MIM capacitors form a
 Butterworth section (C1 = 2 C2). At start-up a chopped replica
 transconductor integrates a reference onto a scaled MIM capacitor for 36
 clock cycles, a StrongARM comparator reads the result, and a 5-bit
-successive-approximation search sets the code of every transconductor.
+successive-approximation search sets the code of every transconductor. In
+EEG mode every transconductor halves its Gm by a second diode in its mirror,
+and the same loop trims it, with C_rep precharged to half the voltage.
 
 Every analog cell is drawn in Magic: the core (the four transconductors, C1
 and C2), the CMFBs, the bias cell and the calibrator's ladder, switches,
@@ -16,7 +19,8 @@ extractions (capacitance only, parallel fingers merged into one device that
 keeps its finger count), and only the search logic and the kit's buffers
 around it are not drawn here. A Verilog-A model of the transconductor,
 whose parameters come from transistor runs at the same corner, carries the
-long records (all 32 codes, THD, an ECG-like record). Each table names the
+long records (all 32 codes in both modes, THD, an ECG-like and an EEG-like
+record). Each table names the
 run that made its figures and whether they come from the model or the
 transistors. The runs were made on the design of the commit that carries
 this file, and CI runs the same benches at the three corners through
@@ -55,6 +59,10 @@ Ports
    * - en
      - input
      - high starts calibration, low resets the search
+   * - eeg
+     - input
+     - low: ECG, 150 Hz; high: EEG, 75 Hz. A change while en is high restarts
+       calibration, and done rises again 242 clock edges after the change
    * - done, code[4:0]
      - output
      - calibration complete, trimmed code
