@@ -608,12 +608,15 @@ compiled by OpenVAF with ``make model``) is one transconductor: a
 differential input through the mirror pole, a short-circuit output current
 Gm(code) vin (1 - alpha (vin / 0.3 V)^2), an output conductance gout(code),
 input-referred white and flicker noise, and a hold on the output common
-mode alone. model/lpf_model.spice puts four of them around C1 and C2 as in
-lpf_core.
+mode alone. It carries a full set of these parameters for each mode and
+takes the mode from its eeg pin. model/lpf_model.spice puts four of them
+around C1 and C2 as in lpf_core.
 
 Every bench that uses the model first measures its parameters on the
-transistors at its own corner, through the netlist that signoff gives
-(every analog cell extracted), so no result passes between benches:
+transistors at its own corner and in each mode that it runs, through the
+netlist that signoff gives (every analog cell extracted), so no result
+passes between benches. A model card refuses a mode that it was not
+measured in.
 
 - Gm and gout at all 32 codes, from the short-circuit current for plus
   and minus 5 mV in and for plus and minus 10 mV across the outputs.
@@ -788,16 +791,25 @@ cal_search is checked three ways, each a command bench of
 signoff/larkgm.toml with its rows at tt.
 
 - Search bench (benches/search.py): cal_search in Verilator co-simulation
-  in ngspice around a behavioural calibrator of the model transconductor,
-  a floating C_rep with precharge and chop, and a comparator that samples
-  at the strobe. Targets lie on every code and at 0.1 and 0.9 of a step
-  above each, 95 cases, and each expects the nearer code, done after 240
-  cycles and rep_en falling with done.
+  in ngspice around a behavioural calibrator of the model transconductor
+  (taking the mode on its eeg pin), a floating C_rep with precharge from
+  vrefp and vrefn or from the taps, chop, and a comparator that samples at
+  the strobe. In each mode, targets lie on every code and 0.1 of a step
+  above and 0.9 below each, 95 cases a mode, and each expects the nearer
+  code, done after 240 cycles and rep_en falling with done. The EEG replica
+  runs at 0.45 of the ECG Gm rather than half, so a decision taken in the
+  wrong mode shows in the code. Nine more cases change eeg both ways: after
+  done, in the settle window, during an integration, on a decision edge,
+  on the edge that would raise done, and 20 ns either side of an edge. They
+  check the code before the change, the mode, done falling and rising 242
+  edges after the change, and the new mode's code: 199 cases in all.
 - Reset test (benches/reset.py, benches/reset_tb.sv, Icarus): reset held
   and released, en dropped mid-calibration, en released close to a clock
-  edge on either side, the clock stopped high and low, and en toggled
-  while the clock is stopped. All ten outputs are checked for x or z at
-  every clock edge and after each event.
+  edge on either side, the clock stopped high and low, en toggled while
+  the clock is stopped, and eeg changed after done, mid-calibration, near
+  an edge, held high through reset and toggled while the clock is stopped.
+  All eleven outputs, mode among them, are checked for x or z at every
+  clock edge and after each event.
 - Flow (flow/run.py): the stock OpenROAD flow on sky130hd with the slow
   (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5 percent
   derate and the 32.768 kHz clock, then each corner's slack with that
@@ -856,6 +868,15 @@ faults check in CI.
      - cmp registered one edge before the decision, so each trial takes
        the previous trial's result
      - spec:search_bench_failures of signoff/larkgm.toml
+   * - tests/faults/no_mode_restart.patch
+     - the restart branch left out of cal_search's next state, so a change
+       of eeg does not restart the search
+     - spec:search_bench_failures of signoff/larkgm.toml
+   * - tests/faults/eeg_diode_left_out.patch
+     - gm4's eeg input tied to vss in lpf_core's netlist and layout alike
+       (LVS still matches), so gm4 keeps its ECG Gm in EEG mode and the
+       output node is damped twice as hard
+     - spec:eeg_model_cutoff of signoff/larkgm.toml
    * - tests/faults/uncrossed_gm2_inputs.patch
      - gm2's inputs not crossed in the layout script
      - lvs of signoff/lpf_core.toml
