@@ -96,22 +96,21 @@ def alter_code(code, vdd):
 
 
 def sweep_steps(vdd):
-    """Gm and gout at every code, then alpha at the middle code."""
+    """Gm and gout at every code, then alpha at the middle code.
+
+    One nested DC sweep a code takes the input at -5, 0 and +5 mV (inner)
+    and the outputs at -10, 0 and +10 mV, so Gm comes from points 3 and 5
+    (outputs at 0 V) and gout from points 1 and 7 (input at 0 V).
+    """
     steps = []
     for code in range(CODES):
         steps += [
             alter_code(code, vdd),
-            "alter vsense dc = 0",
-            "dc vdiff -0.005 0.005 0.005",
-            f"meas dc ilow{code} find i(vsense) at=-0.005",
-            f"meas dc ihigh{code} find i(vsense) at=0.005",
-            f"let gm = (ihigh{code} - ilow{code}) / 0.01",
+            "dc vdiff -0.005 0.005 0.005 vsense -0.01 0.01 0.01",
+            "let isense = i(vsense)",
+            "let gm = (isense[5] - isense[3]) / 0.01",
             f'echo "gm{code} = $&gm"',
-            "alter vdiff dc = 0",
-            "dc vsense -0.01 0.01 0.01",
-            f"meas dc olow{code} find i(vsense) at=-0.01",
-            f"meas dc ohigh{code} find i(vsense) at=0.01",
-            f"let gout = -(ohigh{code} - olow{code}) / 0.02",
+            "let gout = -(isense[7] - isense[1]) / 0.02",
             f'echo "gout{code} = $&gout"',
         ]
     steps += [
