@@ -411,6 +411,29 @@ The EEG rows are the project's own, in signoff/larkgm.toml: each
 transistor row of the specification again with eeg high, at the same
 corners and limits, around 75 Hz (Performance).
 
+``make mode-change`` calibrates at tt in ECG mode, raises eeg ten cycles
+after done and runs on to the second done, with every analog cell
+extracted (benches/mode_change.toml, one run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode change at tt (make mode-change)
+     - Value
+   * - ECG code, cutoff (Hz)
+     - 14, 150.0
+   * - From the eeg change to the second done (ms)
+     - 7.37
+   * - EEG code, cutoff (Hz)
+     - 14, 75.25
+   * - Smallest decision margin, ECG and EEG (mV)
+     - 1.75, 0.97
+   * - Transient, one core while seven other runs shared the machine (s)
+     - 1458
+
+The EEG code and its margins equal those of a calibration that starts in
+EEG mode (calibrate_eeg at tt).
+
 Transconductor
 --------------
 
