@@ -927,23 +927,53 @@ as nf (layout/merge_devices.py, ``make extracted``). The kit's models pick
 their bin and narrow-width terms from the width of one finger, so without nf
 a merged device carried another model.
 
-We timed calibrate before leaning on any speed-up. At ss_cold, with lpf_core
-and the transconductor extracted and the other cells schematic, one run took
-12.0 minutes on one core, and 11.8 minutes with the degeneration resistor's
-200 segments merged into 20. Most of the time went to the 48,000 time points
-that the transient's 0.2 us step limit set in 7.5 ms. A 1 us limit gives
-19,000 points and moves every decision margin by less than 2 uV (the same
-deck run again outside signoff with the new limit), so the bench now uses
-it. With every analog cell extracted, one calibrate run at ss_cold took 6.9 minutes alone on one core,
-and signoff's netlist checks ahead of it another 1.2 minutes
-(``signoff sim signoff/larkgm.toml calibrate --corner ss_cold -j 1``, with
-signoff's DRC of the drawn cells on two other cores for its first four
-minutes). That run was made before the comparator's pair went to an L of
-8 um and C_rep to 162 units. In the clean-clone CI runs named under
-Performance, with every core busy, each calibrate run took 8.3 to 8.9
-minutes, so the bench's limit is 15 minutes. That CI run took 20.7 minutes
-in all on 8 cores (an earlier one, of commit 2ce97f7 with C_rep at 163
-units, 21.0 minutes).
+Calibrate sets CI's length. Its transient's 1 us step limit gives about
+19,000 time points in 7.5 ms and moves every decision margin by less than
+2 uV against 0.2 us. Every transient, operating-point and DC-sweep bench now
+runs with ngspice's KLU solver (``.options klu``), never the noise benches,
+because KLU breaks .noise. Each was run once with both solvers at tt on the
+extracted cells, with the figures below. In the calibrate pair the KLU run
+shared the machine with a second run and the default one ran nearly alone.
+The others ran side by side, two or four at a time, so their times say
+little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt (signoff sim)
+     - Default solver (s)
+     - KLU (s)
+     - Figures
+   * - calibrate, ECG, transient alone
+     - 534
+     - 424
+     - same code, five margins within 1 nV
+   * - alpha
+     - 193
+     - 159
+     - alpha 0.45542 and 0.45537 percent, Gm and Gm / gout equal
+   * - startup
+     - 97
+     - 87
+     - equal (0.9076 and 0.1132 ms)
+   * - idd
+     - 106
+     - 104
+     - equal (2.0367 uA)
+   * - offset, 30 samples
+     - 76
+     - 92
+     - equal (sigma 2.99 mV)
+   * - strongarm_offset, 3 samples
+     - 21
+     - 22
+     - equal (sigma 0.327 mV)
+
+The model bench's transconductor sweep takes Gm and gout of each code from
+one nested DC sweep (34 analyses in place of 66), which moved no model
+parameter by more than 2 parts in a million, and the noise benches find the
+code nearest their target by bisection (7 AC runs in place of 32, same code
+and noise). THD characterises only the ECG mode that it runs.
 
 Merge check
 ~~~~~~~~~~~
