@@ -170,16 +170,14 @@ codes 14, 24 and 5), drawn by ``doc/model_plots.py``.
 Crossings
 ---------
 
-Each block's shortest bench and the whole calibration were run once at four
-crossings of the supply, temperature and passive ranges, with every analog
-cell extracted. The calibrate figures come from
-``signoff sim benches/crossings.toml calibrate --corner tt,ss_cold,ff_hot,ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 7``
-and the others from
-``signoff sim benches/crossings.toml alpha cmfb idd startup noise --corner ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 3``
-(``make crossings`` runs both). The second run was made with C_rep at 163
-units, which of these benches only the replica's loop in the cmfb bench
-holds. Every block works at every crossing and every binding limit holds
-there.
+Each block's shortest bench, the EEG noise bench and the whole calibration
+were run once at four crossings of the supply, temperature and passive
+ranges, with every analog cell extracted, by ``make crossings``
+(``signoff sim benches/crossings.toml alpha cmfb idd startup noise noise_eeg
+calibrate --corner ss_1v98_hot_high,ff_1v62_cold_low,ss_1v62_cold_low,ff_1v62_hot_high -j 3``,
+34 minutes on three cores while four other runs shared the machine). Every
+block works at every crossing and every binding limit holds there, in both
+modes.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +185,7 @@ there.
    * - Crossing
      - Code (margin)
      - Cutoff (Hz)
-     - Noise (uV)
+     - Noise, ECG and EEG (uV)
      - Alpha (%)
      - Phase margin (deg)
      - Settling (ms)
@@ -195,23 +193,23 @@ there.
    * - ss, 1.98 V, 70 C, passives high
      - 27 (4)
      - 152.4
-     - 79.3
+     - 79.3, 73.6
      - 0.34
      - 74.0
-     - 0.97
+     - 0.98
      - 2.05
    * - ff, 1.62 V, 0 C, passives low
      - 4 (4)
      - 150.5
-     - 74.0
+     - 74.0, 70.7
      - 0.67
      - 65.0
      - 0.83
      - 2.03
    * - ss, 1.62 V, 0 C, passives low
      - 2 (2)
-     - 149.7
-     - 71.5
+     - 149.8
+     - 71.5, 68.5
      - 0.77
      - 68.5
      - 1.07
@@ -219,17 +217,21 @@ there.
    * - ff, 1.62 V, 70 C, passives high
      - 30 (1)
      - 151.7
-     - 82.1
+     - 82.1, 76.0
      - 0.31
      - 72.3
      - 0.95
-     - 2.04
+     - 2.05
 
-The mean cutoff of the three corners and four crossings is 151.09 Hz
-(+0.73 percent). The crossings take codes 2 to 30, so the trim range is
-nearly spent (R12). Noise is highest at ff, 1.62 V, 70 C with passives high,
-82.1 uV against the 90 uV limit (R13). The noise stretch row (50 uV) is
-missed at every crossing and every corner.
+The crossings take codes 2 to 30, so the trim range is nearly spent (R12).
+Noise is highest at ff, 1.62 V, 70 C with passives high, 82.1 uV in ECG
+mode against the 90 uV limit (R13), and 76.0 uV in EEG mode, at the code
+nearest 75 Hz (R29). EEG noise stays 3.3 to 6.2 uV below ECG's at every
+crossing, because the legs' input-referred flicker keeps its ECG value while
+the noise bandwidth halves. The noise stretch row (50 uV) is missed at every
+crossing and every corner in both modes. The mean trimmed cutoff of the
+three corners (CI run, Performance) and the four crossings is given under
+Calibration.
 
 Calibration
 -----------
