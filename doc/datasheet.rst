@@ -443,9 +443,14 @@ A pfet_01v8_lvt pair (W 40 um, L 2.5 um) with a split tail of two 150 nA
 sources and 4.65 Mohm of res_high_po (200 segments of 24.8 um) between them
 feeds NMOS diodes of 100 units. Each side's mirror has a fixed leg of 31
 units and binary legs of 1 to 16 units (unit W 3 um, L 16.5 um), steered
-into an nfet cascode or dumped to vdd. The output sources are long pfets
-with lvt cascodes, and 1.5 pF Miller capacitors from each output to the
-source gate set the dominant pole of the common-mode loop. Figures from the
+into an nfet cascode or dumped to vdd. A second diode of 100 units joins
+each side's diode through an nfet switch (W 4 um, L 0.5 um) while eeg is
+high. The switch sits in series with the second diode's drain and gate, so
+in ECG mode the diode node sees only the switch's junction, and in EEG mode
+its 75 nA drop of a few kohm shifts the split between the diodes by under
+0.6 percent, which the replica shares with the core. The output sources are
+long pfets with lvt cascodes, and 1.5 pF Miller capacitors from each output
+to the source gate set the dominant pole of the common-mode loop. Figures from the
 alpha bench of the run named under Performance, every analog cell extracted:
 
 .. list-table::
