@@ -446,9 +446,11 @@ units and binary legs of 1 to 16 units (unit W 3 um, L 16.5 um), steered
 into an nfet cascode or dumped to vdd. A second diode of 100 units joins
 each side's diode through an nfet switch (W 4 um, L 0.5 um) while eeg is
 high. The switch sits in series with the second diode's drain and gate, so
-in ECG mode the diode node sees only the switch's junction, and in EEG mode
-its 75 nA drop of a few kohm shifts the split between the diodes by under
-0.6 percent, which the replica shares with the core. The output sources are
+in ECG mode the diode node sees only the switch's junction. In EEG mode Gm
+is 0.503 of ECG's at every code and corner. The 0.6 percent above half
+comes from the mirror's drain voltage, which falls with the current, and
+not from the switch (on the schematic a switch four times wider moved the
+ratio from 0.5036 to 0.5030), and the replica shares it. The output sources are
 long pfets with lvt cascodes, and 1.5 pF Miller capacitors from each output
 to the source gate set the dominant pole of the common-mode loop. Figures from the
 alpha bench of the run named under Performance, every analog cell extracted:
