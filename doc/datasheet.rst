@@ -993,9 +993,9 @@ fingers merged alone (what the configurations simulate), and Magic's own
 extraction. The series merge keeps the degeneration resistor as 20 merged
 segments, so each carries at most 14 mV at a 300 mV input, and makes each
 one longer by the contact heads and body ends that it replaces.
-The table comes from the three ``signoff sim`` runs that the target makes,
-each started on its own on this design's transconductor (its layout is the
-same in every commit of this change), and the two comparisons it prints.
+The table comes from the three ``signoff sim`` runs that ``make
+merge-check`` makes on this design's transconductor, and the two
+comparisons it prints.
 
 .. list-table::
    :header-rows: 1
@@ -1009,17 +1009,17 @@ same in every commit of this change), and the two comparisons it prints.
      - +0.029, +0.029, +0.029
      - -0.015, -0.015, -0.015
    * - Series merged against fingers merged, alpha (points)
-     - 0.0000
+     - +0.0001
      - +0.0004
      - -0.0003
    * - Fingers merged against Magic's own, Gm (%)
-     - +0.005, +0.005, +0.004
+     - +0.005, +0.005, +0.005
      - -0.320, -0.509, -0.528
-     - +0.312, +0.468, +0.483
+     - +0.311, +0.467, +0.483
    * - Fingers merged against Magic's own, alpha (points)
-     - -0.0005
-     - +0.0007
-     - -0.0004
+     - +0.0002
+     - +0.0002
+     - -0.0010
 
 The series merge is well within 0.2 percent of Gm and 0.02 points of alpha.
 The configurations still simulate every segment, because signoff matches a
