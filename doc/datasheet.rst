@@ -339,10 +339,27 @@ between codes 23 and 24, so the last decision there does rest on mismatch
    * - Cutoff, worst sample (Hz)
      - 146.72
 
-The calibrate run over 30 samples at tt (``make mismatch``) was not repeated
-on this design. Its last run, with only lpf_core and the transconductor
-drawn, trimmed every sample to one code. The untrimmed output offset at tt
-is in the Performance table.
+At tt, over 30 fixed-seed mismatch samples (``make mismatch``, every analog
+cell extracted, 74 minutes on four cores) every sample trims to code 14, so
+the spread left is that of the filter's own mismatch at one code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch at tt, 30 samples (make mismatch)
+     - Value
+   * - Trimmed code
+     - 14 in all 30 samples
+   * - Cutoff, mean (Hz)
+     - 150.03 (+0.02 percent)
+   * - Cutoff, sigma (Hz)
+     - 0.40 (0.26 percent)
+   * - Cutoff, worst sample (Hz)
+     - 149.11
+
+The ss_cold run above was made on the design before the EEG mode (the
+ladder's units and the precharge path have changed since), and was not
+repeated. The untrimmed output offset at tt is in the Performance table.
 
 Drift after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~
