@@ -364,32 +364,33 @@ repeated. The untrimmed output offset at tt is in the Performance table.
 Drift after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make drift`` calibrates at each corner, holds the trimmed code, and takes
-the cutoff again at 0, 27 and 70 C at the corner's supply, and at 1.62 and
-1.98 V at the corner's temperature (every analog cell extracted).
+``make drift`` calibrates at each corner in ECG mode, holds the trimmed code,
+and takes the cutoff again at 0, 27 and 70 C at the corner's supply, and at
+1.62 and 1.98 V at the corner's temperature (every analog cell extracted,
+10 minutes on three cores).
 
 .. list-table::
    :header-rows: 1
 
    * - Drift with the code held (make drift, Hz)
      - tt (code 14)
-     - ss_cold (code 24)
+     - ss_cold (code 23)
      - ff_hot (code 6)
    * - Trimmed at the corner
-     - 149.99
-     - 150.61
-     - 152.68
+     - 150.00
+     - 147.64
+     - 152.69
    * - At 0, 27 and 70 C
-     - 152.03, 149.99, 145.84
-     - 150.61, 148.52, 144.50
-     - 159.39, 157.07, 152.68
+     - 152.04, 150.00, 145.85
+     - 147.64, 145.58, 141.81
+     - 159.40, 157.08, 152.69
    * - At 1.62 and 1.98 V
-     - 149.96, 150.02
-     - 150.61, 150.63
-     - 152.59, 152.68
+     - 149.97, 150.03
+     - 147.64, 147.67
+     - 152.60, 152.69
    * - Worst excursion from 150 Hz (%)
      - -2.8
-     - -3.7
+     - -5.5
      - +6.3
 
 The supply moves the cutoff by 0.1 percent or less. Temperature moves it by
