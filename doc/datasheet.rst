@@ -492,10 +492,8 @@ alpha bench of the run named under Performance, every analog cell extracted:
 Capacitors
 ----------
 
-The noise runs set the capacitor size (first circuit, schematic): 104 uV
-with C1 = 56 pF and 22 um2 mirror units, 93 uV with 84 and 42 pF, and
-78 uV with 112 and 56 pF and 50 um2 units, because the legs' flicker
-noise does not fall with C. The drawn values are smaller than the effective
+Noise set the capacitor size, because the legs' flicker noise does not
+fall with C (Design failures, output noise with C1 = 56 pF). The drawn values are smaller than the effective
 ones by the Miller capacitors (1.5 pF from each output, quiet in
 differential mode) and the ADC load.
 
@@ -637,10 +635,7 @@ cells before and after).
 Areas and wiring capacitance are signoff's figures from
 ``signoff run signoff/lpf_core.toml -j 2`` in that CI run, which also gave zero DRC errors (kit KLayout deck and Magic's full
 rules) and an LVS match for every drawn cell, and caught both planted layout
-faults. Summed from the coupling capacitors of build/extracted/lpf_core.spice
-(``make extracted``), the channel couples n1p to outp by 40.2 fF and n1n to
-outn by 40.0 fF. To vss, n1p and n1n carry 999.6 and 986.5 fF, and outp and
-outn 579.5 and 571.6 fF, most of the difference being the arrays' own.
+faults.
 
 .. image:: layout.png
 
