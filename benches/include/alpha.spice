@@ -52,16 +52,24 @@ foreach code 0 13 31
   alter vcode4 dc = $&level4
 
   * input sweep, current leaving outp through vsense
+  * A coarse sweep gives the large-signal points and a fine one the slope at
+  * zero, so only the points that the figures use are solved. The coarse sweep
+  * runs one step past 0.3 V, because rounding leaves its last grid point just
+  * short of it.
   alter vsense dc = 0
-  dc vdiff -0.3 0.3 0.005
+  dc vdiff -0.3 0.35 0.05
   meas dc ineg find i(vsense) at=-0.3
-  meas dc ilow find i(vsense) at=-0.005
   meas dc izero find i(vsense) at=0
-  meas dc ihigh find i(vsense) at=0.005
   meas dc ipos find i(vsense) at=0.3
+  set ineg = "$&ineg"
+  set izero = "$&izero"
+  set ipos = "$&ipos"
+  dc vdiff -0.005 0.005 0.005
+  meas dc ilow find i(vsense) at=-0.005
+  meas dc ihigh find i(vsense) at=0.005
   let gm0 = (ihigh - ilow) / 0.01
-  let alpha_pos = 100 * (1 - (ipos - izero) / (gm0 * 0.3))
-  let alpha_neg = 100 * (1 - (ineg - izero) / (gm0 * -0.3))
+  let alpha_pos = 100 * (1 - (($ipos) - ($izero)) / (gm0 * 0.3))
+  let alpha_neg = 100 * (1 - (($ineg) - ($izero)) / (gm0 * -0.3))
   let alpha_code = max(abs(alpha_pos), abs(alpha_neg))
   let gm_ns = gm0 * 1e9
   echo "gm_ns_code$code = $&gm_ns"
@@ -76,7 +84,7 @@ foreach code 0 13 31
 
   * output sweep at zero input
   alter vdiff dc = 0
-  dc vsense -0.05 0.05 0.005
+  dc vsense -0.01 0.01 0.01
   meas dc olow find i(vsense) at=-0.01
   meas dc ohigh find i(vsense) at=0.01
   let gout = -(ohigh - olow) / 0.02
