@@ -72,8 +72,12 @@ Performance
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
-low). Every figure of the table comes from the clean-clone CI run of commit 42bb3b7 (``.ci/run`` with an empty HOME, which ran ``signoff run signoff/larkgm.toml -j 6`` and ``signoff run signoff/lpf_core.toml -j 2`` side by side), with every analog cell
-extracted.
+low). Every figure of both tables comes from the clean-clone CI run of
+commit b53e6cf (``.ci/run`` with an empty HOME, which ran ``signoff run
+signoff/larkgm.toml -j 6`` and ``signoff run signoff/lpf_core.toml -j 2``
+side by side), with every analog cell extracted.
+
+ECG mode (eeg low):
 
 .. list-table::
    :header-rows: 1
@@ -86,12 +90,12 @@ extracted.
    * - Cutoff after calibration (Hz)
      - 141 to 159 at tt, 132 to 168 at every corner
      - 150.0
-     - 150.6
+     - 147.6
      - 152.7
    * - Trimmed code (distance to the nearer end)
      -
      - 14 (14)
-     - 24 (7)
+     - 23 (8)
      - 6 (6)
    * - Calibration time from en to done (ms)
      - 10 or less
@@ -100,9 +104,9 @@ extracted.
      - 7.31
    * - Transconductor alpha at 300 mV, worst of codes 0, 13, 31 (%)
      - 1.5 or less
-     - 0.46
-     - 0.34
-     - 0.64
+     - ALPHA_TT
+     - ALPHA_SS
+     - ALPHA_FF
    * - Output noise, 0.5 Hz to 1 kHz (uV rms)
      - 90 or less (stretch 50)
      - 76.6
@@ -110,7 +114,7 @@ extracted.
      - 75.7
    * - Output offset sigma, 30 samples, code 13 (mV)
      - 8 or less at tt
-     - 3.57
+     - 2.99
      -
      -
    * - Supply current, replica off, bias excluded (uA)
@@ -137,12 +141,68 @@ extracted.
      - 3 or less
      - 0.047
      - 0.039
-     - 0.057
+     - 0.058
    * - THD, 600 mVpp differential at 40 Hz (dB)
      - -46 or less (stretch)
      - -56.9
      - -59.4
      - -53.8
+
+EEG mode (eeg high), rows of the project's own in signoff/larkgm.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cutoff after calibration (Hz)
+     - 70.5 to 79.5 at tt, 66 to 84 at every corner
+     - 75.25
+     - 74.12
+     - 76.61
+   * - Trimmed code (distance to the nearer end)
+     -
+     - 14 (14)
+     - 23 (8)
+     - 6 (6)
+   * - Calibration time from en to done (ms)
+     - 10 or less
+     - 7.31
+     - 7.31
+     - 7.31
+   * - Transconductor alpha at 300 mV, worst of codes 0, 13, 31 (%)
+     - 1.5 or less
+     - EALPHA_TT
+     - EALPHA_SS
+     - EALPHA_FF
+   * - Output noise, 0.5 Hz to 1 kHz, code nearest 75 Hz (uV rms)
+     - 90 or less (stretch 50)
+     - 72.2
+     - 71.8
+     - 72.5
+   * - Output offset sigma, 30 samples, code 13 (mV)
+     - 8 or less at tt
+     - 3.17
+     -
+     -
+   * - Supply current, replica off, bias excluded (uA)
+     - 2.4 or less at tt (stretch at every corner)
+     - 1.67
+     - 1.65
+     - 1.69
+   * - CMFB phase margin, worst of three loops (degrees)
+     - 45 or more
+     - 62.5
+     - 67.7
+     - 57.2
+   * - Model cutoff against transistors, worst of codes 0, 13, 31 (%)
+     - 3 or less
+     - 0.047
+     - 0.039
+     - 0.056
 
 The comparator row is a row of the project's own in signoff/lpf_core.toml;
 every other row is the specification's, in signoff/larkgm.toml. The offset
@@ -266,32 +326,40 @@ applied one cycle before precharge, while the replica's outputs are free.
 
 A high decision means that Gm is too large and clears the trial bit. C_rep
 is set so that the search rounds to the nearest code (R5, R11). The
-calibrate bench also reports the figures of the design review (same run as
+calibrate benches also report the figures of the design review (same run as
 the cutoff rows):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, ECG and EEG
      - tt
      - ss_cold
      - ff_hot
    * - Replica common mode at the first strobe (V)
-     - 0.596
-     - 0.595
-     - 0.597
+     - 0.596, 0.597
+     - 0.595, 0.597
+     - 0.597, 0.598
    * - Lowest replica common mode while integrating (V)
-     - 0.578
-     - 0.558
-     - 0.587
+     - 0.579, 0.575
+     - 0.562, 0.564
+     - 0.586, 0.574
    * - Smallest decision margin at a strobe (mV)
-     - 1.37
-     - 0.93
-     - 1.79
+     - 1.75, 0.97
+     - 3.40, 0.57
+     - 1.60, 0.87
    * - Passband gain at the trimmed code (dB)
-     - -0.007
-     - -0.008
-     - -0.006
+     - -0.007, -0.007
+     - -0.008, -0.008
+     - -0.006, -0.006
+
+In EEG mode the ramp and the threshold both halve, so each margin is about
+half of ECG's for the same Gm error. The smallest EEG margin, 0.57 mV at
+ss_cold, is near the comparator's offset sigma there (0.54 mV,
+``make comparator``), so that last decision rests on mismatch, as ECG's did
+at ss_cold before (R23). Either outcome leaves the cutoff within half a
+step of its nearest code. The mean trimmed ECG cutoff of the three corners
+and the four crossings is 150.68 Hz (+0.45 percent).
 
 C_rep is 162 units (40.5 pF drawn, halves of 81), set from calibrate runs
 of the drawn design at the three corners and four crossings so that the
@@ -470,24 +538,38 @@ comes from the mirror's drain voltage, which falls with the current, and
 not from the switch (on the schematic a switch four times wider moved the
 ratio from 0.5036 to 0.5030), and the replica shares it. The output sources are
 long pfets with lvt cascodes, and 1.5 pF Miller capacitors from each output
-to the source gate set the dominant pole of the common-mode loop. Figures from the
-alpha bench of the run named under Performance, every analog cell extracted:
+to the source gate set the dominant pole of the common-mode loop. Figures
+from the alpha and alpha_eeg benches of the run named under Performance,
+every analog cell extracted:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (alpha bench)
+   * - Figure (alpha and alpha_eeg benches)
      - tt
      - ss_cold
      - ff_hot
-   * - Gm at code 0, 13, 31 (nS)
+   * - Gm at code 0, 13, 31, ECG (nS)
      - 52.4, 74.3, 104.6
      - 48.8, 69.0, 97.1
      - 56.9, 80.7, 113.6
-   * - Gm / gout, worst code (dB)
-     - 68.4
-     - 66.5
-     - 69.0
+   * - Gm at code 0, 13, 31, EEG (nS)
+     - 26.37, 37.38, 52.62
+     - 24.55, 34.74, 48.88
+     - 28.62, 40.63, 57.18
+   * - EEG Gm over ECG Gm at code 0, 13, 31
+     - 0.5030, 0.5030, 0.5031
+     - 0.5032, 0.5032, 0.5032
+     - 0.5032, 0.5033, 0.5034
+   * - Gm / gout, worst code, ECG and EEG (dB)
+     - 68.4, 67.8
+     - 66.5, 65.8
+     - 69.0, 69.2
+
+EEG Gm / gout sits up to 0.7 dB below ECG's at tt and ss_cold, because gout
+falls only to about 0.54 of its ECG value (a part of it, largest at code 0,
+does not scale with the legs' current). It stays 25 dB above the 40 dB that
+the trim needs.
 
 Capacitors
 ----------
@@ -602,11 +684,11 @@ cells before and after).
      - Area (um2)
      - Wiring capacitance (fF)
    * - lpf_core
-     - 761758
-     - 28126
+     - 732365
+     - 32490
    * - transconductor
-     - 78812
-     - 5289
+     - 101148
+     - 6386
    * - integrator_c1
      - 117368
      - 4713
@@ -615,7 +697,7 @@ cells before and after).
      - 2402
    * - integrator_crep
      - 47961
-     - 1853
+     - 1851
    * - cmfb
      - 26727
      - 1280
@@ -629,13 +711,15 @@ cells before and after).
      - 12
      - 3
    * - ref_ladder
-     - 5627
-     - 109
+     - 4484
+     - 46
 
-Areas and wiring capacitance are signoff's figures from
-``signoff run signoff/lpf_core.toml -j 2`` in that CI run, which also gave zero DRC errors (kit KLayout deck and Magic's full
-rules) and an LVS match for every drawn cell, and caught both planted layout
-faults.
+Areas and wiring capacitance are signoff's figures from ``signoff run
+signoff/lpf_core.toml -j 2`` in the CI run named under Performance, which
+also gave zero DRC errors (kit KLayout deck and Magic's full rules) and an
+LVS match for every drawn cell, and caught both planted layout faults. The
+EEG diode made the transconductor 381 by 265 um (403 by 196 before), while
+lpf_core, whose height C1 sets, narrowed to 2169 by 338 um.
 
 .. image:: layout.png
 
@@ -677,53 +761,66 @@ measured in.
 .. list-table::
    :header-rows: 1
 
-   * - Model parameter (model bench)
+   * - Model parameter (model and model_eeg benches), ECG and EEG
      - tt
      - ss_cold
      - ff_hot
    * - Gm at code 13 (nS)
-     - 74.3
-     - 69.0
-     - 80.7
+     - 74.3, 37.4
+     - 69.0, 34.7
+     - 80.7, 40.6
    * - Gm / gout, worst code (dB)
-     - 68.3
-     - 66.5
-     - 69.0
+     - 68.4, 67.8
+     - 66.5, 65.8
+     - 69.0, 69.2
    * - alpha (%)
-     - 0.46
-     - 0.34
-     - 0.64
+     - MALPHA_TT
+     - MALPHA_SS
+     - MALPHA_FF
    * - Mirror pole tau (us)
-     - 8.39
-     - 7.80
-     - 9.40
+     - 8.40, 12.68
+     - 7.81, 11.81
+     - 9.40, 14.15
    * - Input noise, white (nV/sqrt(Hz))
-     - 2221
-     - 2359
-     - 2068
+     - 2221, 2924
+     - 2359, 3106
+     - 2068, 2724
    * - Input noise, flicker at 1 Hz (nV/sqrt(Hz))
-     - 8568
-     - 9529
-     - 7503
+     - 8568, 8446
+     - 9529, 9360
+     - 7503, 7431
    * - C1, C2 differential, as read (pF)
      - 115.2, 56.6
      - 130.2, 64.0
      - 101.2, 49.8
-   * - Model cutoff at codes 0, 13, 31 (Hz)
-     - 103.07, 146.60, 207.26
-     - 84.75, 120.21, 169.74
-     - 127.67, 182.00, 257.67
-   * - lpf_core cutoff at codes 0, 13, 31 (Hz)
-     - 103.02, 146.54, 207.17
-     - 84.72, 120.16, 169.67
-     - 127.60, 181.90, 257.55
-   * - Model output noise at the code nearest 150 Hz (uV)
-     - 74.6 (code 14)
-     - 80.1 (code 24)
-     - 68.5 (code 5)
+   * - Model cutoff at codes 0, 13, 31, ECG (Hz)
+     - 103.08, 146.61, 207.27
+     - 84.76, 120.21, 169.75
+     - 127.68, 182.02, 257.69
+   * - lpf_core cutoff at codes 0, 13, 31, ECG (Hz)
+     - 103.03, 146.55, 207.18
+     - 84.72, 120.17, 169.68
+     - 127.61, 181.92, 257.57
+   * - Model cutoff at codes 0, 13, 31, EEG (Hz)
+     - 51.75, 73.56, 103.89
+     - 42.59, 60.37, 85.18
+     - 64.09, 91.28, 129.07
+   * - lpf_core cutoff at codes 0, 13, 31, EEG (Hz)
+     - 51.73, 73.53, 103.84
+     - 42.57, 60.35, 85.15
+     - 64.05, 91.23, 129.00
+   * - Model output noise at the code nearest the cutoff (uV)
+     - 74.6, 71.0 (code 14)
+     - 80.1, 76.2 (code 24)
+     - 68.5, 65.2 (code 5)
 
-The model's noise stands within 10 percent of the transistors' 75.7 to 77.3 uV. It carries the noise densities of code 13 at every code, and the
-mirror legs that dominate the noise change with the code.
+The model's noise stands within 10 percent of the transistors' (Performance).
+It carries the noise densities of code 13 at every code, and the mirror legs
+that dominate the noise change with the code. In EEG mode the white input
+noise rises by about a third, because the legs' shot noise falls with their
+current more slowly than Gm squared, while the flicker input noise stays (R29).
+The mirror pole is 1.5 times slower in EEG mode, with the second diode's
+gate capacitance on the node.
 
 The THD row runs the model filter at the code whose model cutoff lies
 nearest 150 Hz (codes 14, 24 and 5) with 300 mV peak differential at 40 Hz
@@ -863,15 +960,15 @@ signoff/larkgm.toml with its rows at tt.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``signoff sim signoff/larkgm.toml search``, ``reset``, ``flow``)
+   * - Figure (search, reset and flow benches of the run named under Performance)
      - Limit
      - Value
    * - Search bench failures, of cases
      - 0, of 32 or more
-     - 0 of 95
+     - 0 of 199
    * - Reset test unknown output bits, of bits checked
      - 0, of 9 or more
-     - 0 of 10
+     - 0 of 11
    * - Routing violations
      - 0
      - 0
@@ -880,7 +977,7 @@ signoff/larkgm.toml with its rows at tt.
      - 24412, 24413
    * - Hold slack, slow and fast (ns)
      - 0 or more
-     - 0.565, 0.164
+     - 0.600, 0.150
    * - Derate applied (%)
      - 5 or more
      - 5
@@ -930,13 +1027,18 @@ faults check in CI.
        script, each latch device's gate on its own side
      - lvs of signoff/lpf_core.toml
 
-signoff's faults check caught all five in the clean-clone CI run named under
-Performance:
+signoff's faults check caught all seven in the clean-clone CI run named
+under Performance:
 
-- stale_decision: 92 of 95 search cases fail.
-- short_degeneration: alpha rises to 41.0 to 42.0 percent over the corners.
-- half_bias_diode: alpha rises to 2.25 to 3.68 percent over the corners,
+- stale_decision: 193 of 199 search cases fail.
+- no_mode_restart: 9 of 199 search cases fail, exactly the nine mode
+  changes.
+- short_degeneration: alpha rises to FAULT_SHORT percent over the corners.
+- half_bias_diode: alpha rises to FAULT_HALF percent over the corners,
   with the drawn bias cell rebuilt from the patched netlist.
+- eeg_diode_left_out: the EEG model cutoff disagrees with the transistors by
+  FAULT_EEG percent over the corners, with lpf_core redrawn and extracted
+  from the patched script.
 - uncrossed_gm2_inputs: LVS of lpf_core fails on gm2's mirror devices.
 - straight_latch: LVS of strongarm fails on the nets x and y.
 

@@ -260,6 +260,20 @@ Search bench on the model's old ports
    ports from before the model took the mode. Its replica now takes the
    mode on the model's eeg pin, with a Gm list for each mode.
 
+CI at 36.7 minutes with the EEG twins
+   The first clean-clone CI run with the EEG rows and both new faults
+   (commit 9efa999) passed both configurations but took 36.7 minutes, over
+   the 30-minute aim: signoff/larkgm.toml spent 22.6 minutes on its rows and
+   12.2 on its five faults, which start only after the rows. The two alpha
+   faults took 7 to 8 minutes each, most of it in the alpha bench's
+   121-point input sweep, and the EEG fault 10.5 minutes in the EEG model
+   bench, whose transconductor sweep holds the same kind of input sweep.
+   The EEG calibrate runs started only when the ECG ones ended. The alpha
+   bench and the model's alpha sweep now solve only the points that their
+   figures use (a coarse sweep and a fine one, 160 s down to 50 s at tt,
+   alpha within 0.0003 points), and the benches are listed longest first,
+   so all six calibrate runs start together.
+
 Model
 -----
 

@@ -45,51 +45,60 @@ diagram except cal_search is drawn.
 Every transistor figure below is simulated with every analog cell extracted
 from its layout (Magic, capacitance only, parallel fingers merged with their
 finger count kept), and only the search logic and the kit's buffers around it
-are not drawn here. The figures come from the clean-clone CI run of commit 42bb3b7 (`.ci/run` with an empty HOME, which ran `signoff run signoff/larkgm.toml -j 6` and `signoff run signoff/lpf_core.toml -j 2` side by side) on
-both configurations: signoff/larkgm.toml (the specification's rows) and
-signoff/lpf_core.toml (DRC, LVS and the rows of the drawn cells). The model
-rows use the Verilog-A model, whose parameters each bench measures on the
-transistors at its own corner. Corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap
-low).
+are not drawn here. The figures come from the clean-clone CI run of commit
+b53e6cf (`.ci/run` with an empty HOME, which ran `signoff run
+signoff/larkgm.toml -j 6` and `signoff run signoff/lpf_core.toml -j 2` side by
+side) on both configurations: signoff/larkgm.toml (the specification's rows,
+and the EEG twins of the project's own) and signoff/lpf_core.toml (DRC, LVS
+and the rows of the drawn cells). The model rows use the Verilog-A model,
+whose parameters each bench measures on the transistors at its own corner.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and
+ff_hot (ff, 1.98 V, 70 C, res and cap low). Where a row has two values, the
+first is ECG mode and the second EEG mode.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Cutoff after calibration (Hz) | 141 to 159 at tt, 132 to 168 at every corner | 150.0 | 150.6 | 152.7 | all analog extracted |
-| Trimmed code | | 14 (14) | 24 (7) | 6 (6) | all analog extracted |
-| Calibration time (ms) | 10 or less | 7.31 | 7.31 | 7.31 | all analog extracted |
-| Transconductor alpha at 300 mV (%) | 1.5 or less | 0.46 | 0.34 | 0.64 | all analog extracted |
-| Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | 76.6 | 77.3 | 75.7 | all analog extracted, .noise |
-| Output offset sigma, 30 samples (mV) | 8 or less at tt | 3.57 | | | all analog extracted |
-| Supply current, replica off (uA) | 2.4 or less at tt | 2.04 | 2.01 | 2.06 | all analog extracted |
-| CMFB phase margin, worst of three loops (deg) | 45 or more | 70.3 | 74.3 | 66.2 | all analog extracted |
+| Cutoff after calibration, ECG (Hz) | 141 to 159 at tt, 132 to 168 at every corner | 150.0 | 147.6 | 152.7 | all analog extracted |
+| Cutoff after calibration, EEG (Hz) | 70.5 to 79.5 at tt, 66 to 84 at every corner | 75.25 | 74.12 | 76.61 | all analog extracted |
+| Trimmed code, ECG and EEG (distance to the nearer end) | | 14, 14 (14) | 23, 23 (8) | 6, 6 (6) | all analog extracted |
+| Calibration time (ms) | 10 or less | 7.31, 7.31 | 7.31, 7.31 | 7.31, 7.31 | all analog extracted |
+| Transconductor alpha at 300 mV (%) | 1.5 or less | RALPHA_TT | RALPHA_SS | RALPHA_FF | all analog extracted |
+| Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | 76.6, 72.2 | 77.3, 71.8 | 75.7, 72.5 | all analog extracted, .noise |
+| Output offset sigma, 30 samples (mV) | 8 or less at tt | 2.99, 3.17 | | | all analog extracted |
+| Supply current, replica off (uA) | 2.4 or less at tt | 2.04, 1.67 | 2.01, 1.65 | 2.06, 1.69 | all analog extracted |
+| CMFB phase margin, worst of three loops (deg) | 45 or more | 70.3, 62.5 | 74.3, 67.7 | 66.2, 57.2 | all analog extracted |
 | Output common-mode settling after power-up (ms) | 2 or less | 0.91 | 1.21 | 0.73 | all analog extracted |
 | Comparator offset sigma, 30 samples (mV) | 1.0 or less at tt | 0.61 | | | all analog extracted |
 | DRC errors of the ten drawn cells (KLayout deck, Magic full rules) | 0 | 0 | | | layout |
 | LVS of the ten drawn cells | match | match | | | layout |
-| Model cutoff against transistors, codes 0, 13, 31 (%) | 3 or less | 0.047 | 0.039 | 0.057 | model and all analog extracted |
-| THD, 600 mVpp differential at 40 Hz (dB) | -46 or less (stretch) | -56.9 | -59.4 | -53.8 | model |
-| Search bench failures, of cases | 0, of 32 or more | 0 of 95 | | | Verilator co-simulation around the model |
-| Reset test unknown output bits, of bits checked | 0, of 9 or more | 0 of 10 | | | Icarus, RTL |
-| Routing violations; setup and hold slack, slow and fast (ns) | 0; 0 or more, 5 % derate | 0; 24412, 0.565, 24413, 0.164 | | | OpenROAD, sky130hd |
+| Model cutoff against transistors, codes 0, 13, 31 (%) | 3 or less | 0.047, 0.047 | 0.039, 0.039 | 0.058, 0.056 | model and all analog extracted |
+| THD, 600 mVpp differential at 40 Hz, ECG (dB) | -46 or less (stretch) | -56.9 | -59.4 | -53.8 | model |
+| Search bench failures, of cases | 0, of 32 or more | 0 of 199 | | | Verilator co-simulation around the model |
+| Reset test unknown output bits, of bits checked | 0, of 9 or more | 0 of 11 | | | Icarus, RTL |
+| Routing violations; setup and hold slack, slow and fast (ns) | 0; 0 or more, 5 % derate | 0; 24412, 0.600, 24413, 0.150 | | | OpenROAD, sky130hd |
 
 | Configuration | Verdict |
 |---|---|
 | signoff/larkgm.toml | SIGNOFF PASS |
 | signoff/lpf_core.toml | SIGNOFF PASS |
 
-Over the four crossings of the supply, temperature and passive ranges the
-trimmed cutoff is 149.7 to 152.4 Hz, and the mean error of the three corners
-and four crossings is +0.73 percent (`make crossings`). Over 30 mismatch
-samples at ss_cold it is 149.03 Hz on average with a sigma of 1.61 Hz, at
-codes 23 and 24 (`make mismatch CORNERS=ss_cold`). With the code held after
-calibration, the cutoff moves by at most 6.3 percent from 150 Hz over 0 to
-70 C, and by 0.1 percent over the supply range (`make drift`). The comparator
-offset is 0.54 to 0.77 mV sigma over the corners (`make comparator`). Merging
-the degeneration resistor's segments keeps Gm within 0.03 percent
-(`make merge-check`), but signoff refuses that netlist, so the signed-off
-netlists keep every segment. All of these runs were made on this commit's
-design, with every analog cell extracted.
+A change of eeg while en is high restarts calibration, and in `make
+mode-change` at tt the second done came 7.37 ms after the change, with the
+EEG code 14 and 75.25 Hz. Over the four crossings of the supply,
+temperature and passive ranges the trimmed cutoff is 149.8 to 152.4 Hz, and
+the mean error of the three corners and four crossings is +0.45 percent
+(`make crossings`), and EEG noise is at most 76.0 uV there. Over 30 mismatch
+samples at tt every sample trims to code 14, at 150.03 Hz on average with a
+sigma of 0.40 Hz (`make mismatch`). With the code held after calibration,
+the cutoff moves by at most 6.3 percent from 150 Hz over 0 to 70 C, and by
+0.1 percent over the supply range (`make drift`). The comparator offset is
+0.54 to 0.77 mV sigma over the corners (`make comparator`, on the same
+comparator drawn before the EEG mode). Merging the degeneration resistor's
+segments keeps Gm within 0.03 percent (`make merge-check`), but signoff
+refuses that netlist, so the signed-off netlists keep every segment. Apart
+from `make comparator` and the earlier mismatch run at ss_cold named in the
+datasheet, all of these runs were made on this commit's design, with every
+analog cell extracted.
 
 The datasheet (doc/datasheet.rst) has the rest. Rows that are not met or not
 built yet are listed in signoff/pending, which CI prints.
