@@ -104,9 +104,9 @@ ECG mode (eeg low):
      - 7.31
    * - Transconductor alpha at 300 mV, worst of codes 0, 13, 31 (%)
      - 1.5 or less
-     - ALPHA_TT
-     - ALPHA_SS
-     - ALPHA_FF
+     - 0.46
+     - 0.34
+     - 0.64
    * - Output noise, 0.5 Hz to 1 kHz (uV rms)
      - 90 or less (stretch 50)
      - 76.6
@@ -175,9 +175,9 @@ EEG mode (eeg high), rows of the project's own in signoff/larkgm.toml:
      - 7.31
    * - Transconductor alpha at 300 mV, worst of codes 0, 13, 31 (%)
      - 1.5 or less
-     - EALPHA_TT
-     - EALPHA_SS
-     - EALPHA_FF
+     - 0.45
+     - 0.34
+     - 0.64
    * - Output noise, 0.5 Hz to 1 kHz, code nearest 75 Hz (uV rms)
      - 90 or less (stretch 50)
      - 72.2
@@ -774,9 +774,9 @@ measured in.
      - 66.5, 65.8
      - 69.0, 69.2
    * - alpha (%)
-     - MALPHA_TT
-     - MALPHA_SS
-     - MALPHA_FF
+     - 0.46, 0.45
+     - 0.34, 0.34
+     - 0.64, 0.64
    * - Mirror pole tau (us)
      - 8.40, 12.68
      - 7.81, 11.81
@@ -1033,11 +1033,11 @@ under Performance:
 - stale_decision: 193 of 199 search cases fail.
 - no_mode_restart: 9 of 199 search cases fail, exactly the nine mode
   changes.
-- short_degeneration: alpha rises to FAULT_SHORT percent over the corners.
-- half_bias_diode: alpha rises to FAULT_HALF percent over the corners,
+- short_degeneration: alpha rises to 41.0 to 42.0 percent over the corners.
+- half_bias_diode: alpha rises to 2.25 to 3.68 percent over the corners,
   with the drawn bias cell rebuilt from the patched netlist.
 - eeg_diode_left_out: the EEG model cutoff disagrees with the transistors by
-  FAULT_EEG percent over the corners, with lpf_core redrawn and extracted
+  146.9 to 147.8 percent over the corners, with lpf_core redrawn and extracted
   from the patched script.
 - uncrossed_gm2_inputs: LVS of lpf_core fails on gm2's mirror devices.
 - straight_latch: LVS of strongarm fails on the nets x and y.

@@ -62,7 +62,7 @@ first is ECG mode and the second EEG mode.
 | Cutoff after calibration, EEG (Hz) | 70.5 to 79.5 at tt, 66 to 84 at every corner | 75.25 | 74.12 | 76.61 | all analog extracted |
 | Trimmed code, ECG and EEG (distance to the nearer end) | | 14, 14 (14) | 23, 23 (8) | 6, 6 (6) | all analog extracted |
 | Calibration time (ms) | 10 or less | 7.31, 7.31 | 7.31, 7.31 | 7.31, 7.31 | all analog extracted |
-| Transconductor alpha at 300 mV (%) | 1.5 or less | RALPHA_TT | RALPHA_SS | RALPHA_FF | all analog extracted |
+| Transconductor alpha at 300 mV (%) | 1.5 or less | 0.46, 0.45 | 0.34, 0.34 | 0.64, 0.64 | all analog extracted |
 | Output noise, 0.5 Hz to 1 kHz (uV rms) | 90 or less (stretch 50) | 76.6, 72.2 | 77.3, 71.8 | 75.7, 72.5 | all analog extracted, .noise |
 | Output offset sigma, 30 samples (mV) | 8 or less at tt | 2.99, 3.17 | | | all analog extracted |
 | Supply current, replica off (uA) | 2.4 or less at tt | 2.04, 1.67 | 2.01, 1.65 | 2.06, 1.69 | all analog extracted |
