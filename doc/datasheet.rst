@@ -1149,8 +1149,8 @@ replica is the same cell, so the trim takes this out of the cutoff.
 Open items
 ----------
 
-- The noise stretch row (50 uV) is missed at every corner (75.7 to 77.3
-  uV).
+- The noise stretch row (50 uV) is missed at every corner in both modes
+  (75.7 to 77.3 uV in ECG mode, 71.8 to 72.5 uV in EEG mode).
 - The signed-off netlists keep every series resistor segment. signoff
   refuses the merged netlist whose segments carry the dropped contact heads
   as length (see Merge check), and the merge would save 1.6 percent of a
@@ -1158,4 +1158,9 @@ Open items
 - The merged fingers keep 0.5 percent of Gm at ss_cold and ff_hot against
   Magic's own extraction (see Merge check). The trim removes it from the
   cutoff, and the model takes its parameters from the same netlist.
-- The R24 fix belongs to the EEG mode, which is not built.
+- Not run again on this design: the mismatch run at ss_cold (make mismatch
+  CORNERS=ss_cold) and the comparator's three corners (make comparator,
+  whose cell did not change). The EEG mode was not run at the crossings
+  other than its noise bench, nor in drift or mismatch.
+- The smallest EEG decision margin, 0.57 mV at ss_cold, is near the
+  comparator's offset sigma there, so that decision rests on mismatch.
