@@ -60,7 +60,8 @@ table keeps each finding, what was done about it and the run that covers it.
        code.
      - calibrate bench at tt prints the trimmed code; the search bench
        places targets on all 32 codes and at 0.1 and 0.9 of a step above
-       each, and expects the nearer code (95 cases, search_bench rows, CI).
+       each, and expects the nearer code, in both modes (199 cases with the
+       mode changes, search_bench rows, CI).
    * - R6
      - A trial code applied during precharge releases a common-mode step
        that a narrow DDA cannot absorb, so the replica's common mode sags
@@ -110,9 +111,9 @@ table keeps each finding, what was done about it and the run that covers it.
        value, the chop reverses the replica's own Miller capacitors, and
        the transconductor's mirror pole (about 8 us) both raises the
        filter's Q and costs the replica charge at the chop. 162 units
-       centred the schematic, and the extracted C1 and C2 read 2.7 percent
-       higher, so C_rep is now 167 units (41.75 pF). The three corners and
-       four crossings average 150.67 Hz on the extracted core.
+       centred the schematic, and with every cell drawn and extracted
+       C_rep is 162 units (40.5 pF drawn). The three corners and four
+       crossings average 150.68 Hz with every analog cell extracted.
      - calibrate at the three corners (CI) and the four crossings
        (make crossings), on the extracted core.
    * - R12
@@ -199,9 +200,9 @@ table keeps each finding, what was done about it and the run that covers it.
        1.6 percent of a run at ss_cold (11.8 against 12.0 minutes). The
        transient's 0.2 us step limit set 48,000 time points, and a 1 us
        limit halves the run with every decision margin within 2 uV.
-     - calibrate at ss_cold with every analog cell extracted, alone on one
-       core: 6.9 minutes for the bench, 8.1 minutes with signoff's netlist
-       checks ahead of it (datasheet, Simulation time).
+     - calibrate with every analog cell extracted: about 7 minutes for the
+       transient alone on one core with KLU, and each run's time in the CI
+       run (datasheet, Simulation time).
    * - R22
      - The trimmed cutoff drifts with temperature and supply after
        calibration, and nothing said how far.
