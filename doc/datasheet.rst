@@ -220,8 +220,8 @@ the logic rows are under Logic below.
 .. image:: calibration.png
 
 Both plots are written by ``doc/plots.py`` (``make plots`` reads the
-folder of ``make corners``; these were drawn from the calibrate runs of the
-CI run named above). The output noise density below is from the noise bench
+folder of ``make corners``; these were drawn from the calibrate and
+calibrate_eeg runs of the CI run named above). The output noise density below is from the noise bench
 at the three corners (``make noise-density``, every analog cell extracted,
 codes 14, 24 and 5), drawn by ``doc/model_plots.py``.
 
@@ -1098,6 +1098,34 @@ one nested DC sweep (34 analyses in place of 66), which moved no model
 parameter by more than 2 parts in a million, and the noise benches find the
 code nearest their target by bisection (7 AC runs in place of 32, same code
 and noise). THD characterises only the ECG mode that it runs.
+
+The clean-clone CI run named under Performance took 33.4 minutes on 8
+cores and passed: signoff/larkgm.toml spent 20.6 minutes on its rows and
+11.1 on its five faults, side by side with signoff/lpf_core.toml, which
+ended first. That is over the 30-minute aim. The faults start only after
+the rows, and the EEG fault's model bench at the three corners ran two at a
+time there, 7.0 minutes in all, most of it after the other faults had
+ended.
+The run before it (commit 9efa999, with the alpha bench's full sweep) took
+36.7 minutes. Each calibrate run of the CI run, with every core busy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrate run in CI (s)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ECG, transient
+     - 558
+     - 530
+     - 612
+   * - EEG, transient
+     - 560
+     - 571
+     - 586
+
+Each bench's minutes stay at 15.
 
 Merge check
 ~~~~~~~~~~~

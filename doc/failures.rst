@@ -271,8 +271,12 @@ CI at 36.7 minutes with the EEG twins
    The EEG calibrate runs started only when the ECG ones ended. The alpha
    bench and the model's alpha sweep now solve only the points that their
    figures use (a coarse sweep and a fine one, 160 s down to 50 s at tt,
-   alpha within 0.0003 points), and the benches are listed longest first,
-   so all six calibrate runs start together.
+   alpha within 0.0003 points). The next run (commit b53e6cf) took 33.4
+   minutes, still over the aim: the rows took 20.6 minutes and the faults
+   11.1, now set by the EEG fault's model bench, which the faults check
+   ran two corners at a time. signoff starts the benches in the order of
+   the rows, locked rows first, so listing the benches longest first did
+   not bring the EEG calibrate runs forward.
 
 Model
 -----

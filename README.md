@@ -114,9 +114,10 @@ make test         # measurement-script, model, netlist-merge, flow-report and se
 
 `.ci/run` installs what it needs, builds everything from source, runs
 `make test`, then `signoff run` on each configuration in signoff/ and prints
-signoff/pending. On a clean clone with an empty HOME it took 20.7 minutes
-on 8 cores (commit 42bb3b7), with both configurations at SIGNOFF PASS and
-signoff/pending empty.
+signoff/pending. On a clean clone with an empty HOME it took 33.4 minutes
+on 8 cores (commit b53e6cf), with both configurations at SIGNOFF PASS and
+signoff/pending empty. That is over the 30-minute aim, and the datasheet
+(Simulation time) says where the time goes.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off
 tool, which runs the benches at the corners, checks DRC and LVS of the
