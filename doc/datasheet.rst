@@ -534,9 +534,8 @@ each side's diode through an nfet switch (W 4 um, L 0.5 um) while eeg is
 high. The switch sits in series with the second diode's drain and gate, so
 in ECG mode the diode node sees only the switch's junction. In EEG mode Gm
 is 0.503 of ECG's at every code and corner. The 0.6 percent above half
-comes from the mirror's drain voltage, which falls with the current, and
-not from the switch (on the schematic a switch four times wider moved the
-ratio from 0.5036 to 0.5030), and the replica shares it. The output sources are
+comes mostly from the mirror's drain voltage, which falls with the
+current, and the replica shares it, so the trim takes it out. The output sources are
 long pfets with lvt cascodes, and 1.5 pF Miller capacitors from each output
 to the source gate set the dominant pole of the common-mode loop. Figures
 from the alpha and alpha_eeg benches of the run named under Performance,
