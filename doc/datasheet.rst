@@ -73,7 +73,7 @@ Performance
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
 low). Every figure of both tables comes from the clean-clone CI run of
-commit b53e6cf (``.ci/run`` with an empty HOME, which ran ``signoff run
+commit e8558fc (``.ci/run`` with an empty HOME, which ran ``signoff run
 signoff/larkgm.toml -j 6`` and ``signoff run signoff/lpf_core.toml -j 2``
 side by side), with every analog cell extracted.
 
@@ -746,8 +746,9 @@ netlist that signoff gives (every analog cell extracted), so no result
 passes between benches. A model card refuses a mode that it was not
 measured in.
 
-- Gm and gout at all 32 codes, from the short-circuit current for plus
-  and minus 5 mV in and for plus and minus 10 mV across the outputs.
+- Gm and gout at all 32 codes, from the short-circuit current at 1 Hz in
+  two AC runs, one driving the input and one driving the short across the
+  outputs.
 - alpha at code 13, the mean of its two signs at 300 mV.
 - The mirror pole tau, from the phase of Gm at 1 kHz.
 - White and flicker noise from .noise at 1 Hz and 1 kHz, code 13.
@@ -1092,21 +1093,28 @@ little.
      - 22
      - equal (sigma 0.327 mV)
 
-The model bench's transconductor sweep takes Gm and gout of each code from
-one nested DC sweep (34 analyses in place of 66), which moved no model
-parameter by more than 2 parts in a million, and the noise benches find the
-code nearest their target by bisection (7 AC runs in place of 32, same code
-and noise). THD characterises only the ECG mode that it runs.
+Every DC point of the transconductor's characterisation circuit (the cell,
+its CMFB and the bias, outputs held by a 0 V source) needs gmin stepping,
+even 0.5 mV from a solved point, so each DC point costs about as much as a
+fresh operating point. The model and THD benches therefore take Gm and gout
+of each code from two AC runs at 1 Hz (input driven, then the short), 64
+operating points in place of 288 DC points. Run once both ways on the EEG
+deck at tt, the two methods agreed within 4 parts in a million on Gm and
+0.04 percent on gout, with alpha and the mirror pole equal. The model_eeg
+bench's cutoff error at tt moved from 0.0469 to 0.0472 percent and THD at tt
+stayed at -56.88 dB (signoff sim, before and after). In CI a model bench
+now spans 55 to 65 s over its three corners and THD 37 s, against 147 to
+171 s for each of them in the CI run of b53e6cf. The noise benches find the code nearest their
+target by bisection (7 AC runs in place of 32, same code and noise). THD
+characterises only the ECG mode that it runs.
 
-The clean-clone CI run named under Performance took 33.4 minutes on 8
-cores and passed: signoff/larkgm.toml spent 20.6 minutes on its rows and
-11.1 on its five faults, side by side with signoff/lpf_core.toml, which
-ended first. That is over the 30-minute aim. The faults start only after
-the rows, and the EEG fault's model bench at the three corners ran two at a
-time there, 7.0 minutes in all, most of it after the other faults had
-ended.
-The run before it (commit 9efa999, with the alpha bench's full sweep) took
-36.7 minutes. Each calibrate run of the CI run, with every core busy:
+The clean-clone CI run named under Performance took 23.7 minutes on 8
+cores and passed: signoff/larkgm.toml spent 17.1 minutes on its rows and
+4.7 on its five faults, side by side with signoff/lpf_core.toml (DRC, LVS,
+pex, rows and faults), which ended first. The two runs before it took 36.7
+minutes (commit 9efa999, with the alpha bench's full sweep) and 33.4 minutes
+(commit b53e6cf, with the DC-swept model characterisation). Each calibrate
+run of the CI run, with every core busy:
 
 .. list-table::
    :header-rows: 1
@@ -1116,13 +1124,17 @@ The run before it (commit 9efa999, with the alpha bench's full sweep) took
      - ss_cold
      - ff_hot
    * - ECG, transient
-     - 558
-     - 530
-     - 612
+     - 517
+     - 498
+     - 541
    * - EEG, transient
-     - 560
-     - 571
-     - 586
+     - 490
+     - 498
+     - 534
+
+The EEG calibrate runs started 5.3 to 6.7 minutes after the ECG ones,
+because signoff starts the benches in the order of the rows, locked rows
+first, so they set the length of the rows.
 
 Each bench's minutes stay at 15.
 

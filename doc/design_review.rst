@@ -233,9 +233,8 @@ table keeps each finding, what was done about it and the run that covers it.
      - medium
      - calibrate halved (R21) and run with KLU; .ci/run caps the
        configurations at 8 jobs together.
-     - CI's duration on a clean clone with the EEG rows: 33.4 minutes
-       (commit b53e6cf, datasheet, Simulation time), over the 30-minute
-       aim.
+     - CI's duration on a clean clone with the EEG rows: 23.7 minutes
+       (commit e8558fc, datasheet, Simulation time).
    * - R26
      - Merging the degeneration resistor's segments into one drops 199
        contact heads, 2.1 percent of R, and widens the voltage across each
@@ -279,11 +278,13 @@ table keeps each finding, what was done about it and the run that covers it.
      - Every transient and operating-point bench runs with KLU (never
        .noise), checked once against the default solver; the noise bench
        finds its code by bisection; THD characterises only the mode it
-       runs. The macro is the next step.
+       runs; the model's transconductor sweep takes Gm and gout from AC
+       runs, because every DC point of it needs gmin stepping. The macro is
+       the next step.
      - CI's duration on a clean clone: 36.7 minutes before the alpha
-       sweeps were cut, 33.4 minutes after (datasheet, Simulation time).
-       Not met: the EEG fault's model bench sets the faults check's length,
-       and the macro configuration has no room yet.
+       sweeps were cut, 33.4 minutes after, 23.7 minutes with the AC sweep
+       (commit e8558fc, datasheet, Simulation time). Not yet shown: room for
+       the macro configuration.
 
 The move past 84/42 pF, with the larger mirror units, is R14.
 R11 to R19 come from a second review of the first whole circuit and of the

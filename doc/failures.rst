@@ -278,6 +278,18 @@ CI at 36.7 minutes with the EEG twins
    the rows, locked rows first, so listing the benches longest first did
    not bring the EEG calibrate runs forward.
 
+Model sweep at one gmin stepping a point
+   The model's transconductor sweep still took 140 s a corner after the
+   alpha cut, and it ran in both model benches, in THD and in the EEG
+   fault. ngspice's statistics showed about 890 Newton iterations for each
+   DC point: the circuit (cell, CMFB and bias with the outputs held by a
+   0 V source) does not converge from a neighbouring solution even 0.5 mV
+   away, with either solver, more iterations or a shunt on every node, so
+   every point falls back to gmin stepping. Gm and gout now come from two
+   AC runs a code at 1 Hz, which agree with the DC differences within 0.04
+   percent and need 64 operating points in place of 288 DC points. CI
+   (commit e8558fc) took 23.7 minutes.
+
 Model
 -----
 

@@ -46,7 +46,7 @@ Every transistor figure below is simulated with every analog cell extracted
 from its layout (Magic, capacitance only, parallel fingers merged with their
 finger count kept), and only the search logic and the kit's buffers around it
 are not drawn here. The figures come from the clean-clone CI run of commit
-b53e6cf (`.ci/run` with an empty HOME, which ran `signoff run
+e8558fc (`.ci/run` with an empty HOME, which ran `signoff run
 signoff/larkgm.toml -j 6` and `signoff run signoff/lpf_core.toml -j 2` side by
 side) on both configurations: signoff/larkgm.toml (the specification's rows,
 and the EEG twins of the project's own) and signoff/lpf_core.toml (DRC, LVS
@@ -114,10 +114,10 @@ make test         # measurement-script, model, netlist-merge, flow-report and se
 
 `.ci/run` installs what it needs, builds everything from source, runs
 `make test`, then `signoff run` on each configuration in signoff/ and prints
-signoff/pending. On a clean clone with an empty HOME it took 33.4 minutes
-on 8 cores (commit b53e6cf), with both configurations at SIGNOFF PASS and
-signoff/pending empty. That is over the 30-minute aim, and the datasheet
-(Simulation time) says where the time goes.
+signoff/pending. On a clean clone with an empty HOME it took 23.7 minutes
+on 8 cores (commit e8558fc), with both configurations at SIGNOFF PASS and
+signoff/pending empty. The datasheet (Simulation time) says where the time
+goes.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off
 tool, which runs the benches at the corners, checks DRC and LVS of the
