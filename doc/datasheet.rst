@@ -859,17 +859,17 @@ code, 0.501 to 0.503 of it.
      - 0.044, 0.044
      - 0.060, 0.062
    * - Model run, 32 AC analyses, ECG (s)
-     - 0.070
-     - 0.070
-     - 0.054
+     - 0.066
+     - 0.047
+     - 0.047
    * - Transistor run, 32 operating points and AC analyses, ECG (s)
-     - 111.9
-     - 90.6
-     - 107.4
+     - 133.7
+     - 118.3
+     - 138.0
    * - Speed ratio, ECG and EEG
-     - 1596, 1739
-     - 1285, 1963
-     - 1987, 2004
+     - 2021, 1800
+     - 2518, 1564
+     - 2924, 2275
 
 Both times are wall time of one ngspice process on one core, measured by
 the bench in the same run, with the three corners running side by side.
@@ -909,16 +909,16 @@ same input. Both are limited to the channel's band (0.5 to 100 Hz for ECG,
      - 14, 150.06
      - 14, 75.28
    * - In-band error, RMS (uV)
-     - 95.6
-     - 50.5
+     - 95.5
+     - 51.0
    * - In-band error against the ideal in-band output (%)
      - 0.28
-     - 0.17
+     - 0.18
    * - In-band output, RMS (mV)
      - 33.6
      - 28.9
    * - Simulation time of the 10 s record (s)
-     - 4.0
+     - 4.6
      - 2.9
 
 The figures and the plot are from ``make ecg`` on this design, every analog
