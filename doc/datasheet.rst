@@ -952,7 +952,8 @@ signoff/larkgm.toml with its rows at tt.
   an edge, held high through reset and toggled while the clock is stopped.
   All eleven outputs, mode among them, are checked for x or z at every
   clock edge and after each event.
-- Flow (flow/run.py): the stock OpenROAD flow on sky130hd with the slow
+- Flow (flow/run.py): the stock OpenROAD flow on sky130hd for cal_logic
+  (the search with the kit's input buffers and switch drivers), with the slow
   (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5 percent
   derate and the 32.768 kHz clock, then each corner's slack with that
   corner's Liberty alone on the routed design.

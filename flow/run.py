@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 REPORT_TCL = ROOT / "flow" / "report.tcl"
+NETLIST_TCL = ROOT / "flow" / "netlist.tcl"
 CORNERS = ("slow", "fast")
 CORES = 2
 
@@ -132,15 +133,19 @@ def make(work, step, target, **variables):
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work / 'orfs'}", f"NUM_CORES={CORES}",
                target, *(f"{name}={value}" for name, value in variables.items())]
+    # Under make -j the flags of the outer make would reach the flow's
+    # Makefile, whose steps race when run in parallel.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     print(f"flow: {step} (log {log})", file=sys.stderr)
     with open(log, "w") as output:
-        result = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode:
         tail = "\n".join(read_text(log).splitlines()[-20:])
         raise FlowError(f"{step} failed (make exited with {result.returncode}); end of {log}:\n{tail}")
 
 
-def main():
+def main(arguments):
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name):
             raise FlowError(f"{name} is not set")
@@ -151,7 +156,7 @@ def main():
 
     make(work, "flow", "finish")
 
-    reports = work / "orfs" / "reports" / "sky130hd" / "cal_search" / "base"
+    reports = work / "orfs" / "reports" / "sky130hd" / "cal_logic" / "base"
     for step in ("drc", *CORNERS):
         make(work, f"report_{step}", "run",
              RUN_SCRIPT=REPORT_TCL, RUN_LOG_NAME_STEM=f"7_{step}", REPORT_STEP=step)
@@ -162,10 +167,18 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
 
+    # The macro's views need the netlist with every cell's supply pins.
+    if "--netlist" in arguments:
+        netlist = work / "orfs" / "results" / "sky130hd" / "cal_logic" / "base" / "6_final_power.v"
+        netlist.unlink(missing_ok=True)
+        make(work, "netlist", "run", RUN_SCRIPT=NETLIST_TCL, RUN_LOG_NAME_STEM="7_netlist")
+        if not netlist.is_file() or not netlist.stat().st_size:
+            raise FlowError(f"the netlist step wrote no {netlist}")
+
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

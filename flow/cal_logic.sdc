@@ -1,4 +1,4 @@
-current_design cal_search
+current_design cal_logic
 
 # CLOCK
 set period 30517.6

@@ -1,0 +1,3 @@
+.subckt small clk a y
++ yn q vdd vss
+.ends small
