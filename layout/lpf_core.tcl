@@ -923,8 +923,9 @@ proc capacitor_counts {netlist} {
 # CHOOSE THE GRID
 # Active rows are odd, so a and b channels alternate in equal numbers and the
 # centre of the pin edge falls on a row. Spare slots go to the east ends of the
-# first and last active rows and become dummies.
-proc capacitor_grid {units width height west} {
+# first and last active rows and become dummies. The grid of least cost is
+# taken, the cost being a command called with the array's width and height.
+proc capacitor_grid {units width height west cost} {
     global capacitor_gap_x capacitor_gap_y
     set best {}
     for {set rows 3} {$rows <= 99} {incr rows 2} {
@@ -935,7 +936,7 @@ proc capacitor_grid {units width height west} {
         }
         set x [expr {$west + ($columns + 1) * ($width + $capacitor_gap_x) + $width}]
         set y [expr {($rows + 2) * ($height + $capacitor_gap_y) - $capacitor_gap_y}]
-        set size [expr {max($x, $y)}]
+        set size [{*}$cost $x $y]
         if {$best eq "" || $size < [lindex $best 0]} {
             set best [list $size $rows $columns]
         }
@@ -943,8 +944,12 @@ proc capacitor_grid {units width height west} {
     return [lrange $best 1 2]
 }
 
+proc capacitor_squarest {x y} {
+    return [expr {max($x, $y)}]
+}
+
 # DRAW ONE ARRAY
-proc draw_capacitor_array {cell netlist} {
+proc draw_capacitor_array {cell netlist {cost capacitor_squarest}} {
     global capacitor_gap_x capacitor_gap_y capacitor_band3_inset capacitor_band4_inset
     global capacitor_trunk_a capacitor_trunk_b capacitor_space capacitor_west_space capacitor_cover
 
@@ -994,7 +999,7 @@ proc draw_capacitor_array {cell netlist} {
     set trunk_a [expr {$width + $capacitor_west_space}]
     set trunk_b [expr {$trunk_a + $capacitor_trunk_a + $capacitor_space}]
     set first [expr {$trunk_b + $capacitor_trunk_b + $capacitor_space}]
-    lassign [capacitor_grid $units $width $height [expr {$first - $pitch_x}]] active_rows active_columns
+    lassign [capacitor_grid $units $width $height [expr {$first - $pitch_x}] $cost] active_rows active_columns
     set rows [expr {$active_rows + 2}]
     set columns [expr {$active_columns + 2}]
     for {set column 0} {$column < $columns} {incr column} {
@@ -1171,8 +1176,11 @@ proc draw_capacitor_array {cell netlist} {
 # CORE
 
 namespace eval core {
-    variable pitch 1.2     ;# channel tracks
-    variable margin 3.0    ;# cell edge to the first track, and the pairs to cmc
+    variable pitch 1.2     ;# tracks of a pair
+    variable margin 3.0    ;# row edge to the first track, and between track groups
+    variable line 1.0      ;# supply and control lines at the west end
+    variable gm_width 0
+    variable gm_height 0
 }
 
 proc core::bbox {cell} {
@@ -1194,6 +1202,14 @@ proc core::pin {cell name} {
     return [list [expr {($x1 + $x2) / 2 * $scale}] [expr {($y1 + $y2) / 2 * $scale}]]
 }
 
+# C1 shares the north row with gm1 and gm2, so its grid is the one that
+# leaves the folded core the least area.
+proc core::c1_area {x y} {
+    variable gm_width
+    variable gm_height
+    return [expr {(2 * $gm_width + $x) * ($gm_height + max($gm_height, $y))}]
+}
+
 proc core::place {cell name x y {orient ""}} {
     box values 0 0 0 0
     getcell $cell {*}$orient child 0 0 parent [tc::g $x]um [tc::g $y]um
@@ -1206,11 +1222,11 @@ proc core::via4 {x y} {
     tc::arect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
-# array pin to its track, met4 across and met5 up
-proc core::riser {xpin ypin x ytrack ytop} {
+# array pin to its track, met4 across and met5 on to yend
+proc core::riser {xpin ypin x ytrack yend} {
     tc::arect metal4 $xpin [expr {$ypin - 0.6}] $x [expr {$ypin + 0.6}]
     via4 $x $ypin
-    tc::arect metal5 [expr {$x - 0.8}] [expr {$ypin - 0.8}] [expr {$x + 0.8}] [expr {$ytop + 0.8}]
+    tc::arect metal5 [expr {$x - 0.8}] [expr {min($ypin, $yend) - 0.8}] [expr {$x + 0.8}] [expr {max($ypin, $yend) + 0.8}]
     via4 $x $ytrack
     tc::via3 $x $ytrack
 }
@@ -1228,129 +1244,181 @@ proc core::port_label {net layer x1 y1 x2 y2} {
 proc draw_core {} {
     variable core::pitch
     variable core::margin
+    variable core::line
     foreach name {inp inn outp outn cmc vss vdd en eeg pbias code0 code1 code2 code3 code4} {
-        set gm($name) [lindex [core::pin transconductor $name] 0]
-        set rail($name) [lindex [core::pin transconductor $name] 1]
+        lassign [core::pin transconductor $name] gm($name) rail($name)
     }
     foreach cell {c1 c2} {
         foreach name {a b vss} {set cap($cell,$name) [lindex [core::pin integrator_$cell $name] 1]}
         set rise($cell) [expr {$cap($cell,a) - $cap($cell,b)}]
+        lassign [core::bbox integrator_$cell] - - size($cell,x) size($cell,y)
     }
     lassign [core::bbox transconductor] - - width height
-    lassign [core::bbox integrator_c1] - - c1_width
 
     # FLOORPLAN
-    # C1 is mirrored at the west end and C2 sits at the east end, both with their
-    # pins towards the row and their vss pins level with the vss rail. The riser
-    # of a lies further out than that of b by the a to b pin distance, so both
-    # wires have the same length.
-    set xb1 [expr {$c1_width + 4.0}]
-    set xa1 [expr {$xb1 + $rise(c1)}]
-    set x0 [expr {$xa1 + 6.0}]
-    set y0 [expr {$cap(c1,vss) - $rail(vss)}]
-    set x4 [expr {$x0 + 4 * $width}]
-    set xa2 [expr {$x4 + 6.0}]
+    # The south row holds gm3, gm4 and C2, the north row gm1, gm2 and C1 upside
+    # down, so both rows face the channels between them. The supply and control
+    # lines run up the west end, and vdd and vss straps run along the south and
+    # north edges to the east end.
+    set lines {vss vdd pbias eeg code0 code1 code2 code3 code4}
+    set k 0
+    foreach net $lines {
+        set xline($net) [expr {1.0 + $k * $line}]
+        incr k
+    }
+    set x0 [expr {$xline(code4) + 2.0}]
+    set x2 [expr {$x0 + 2 * $width}]
+    set y0 4.0
+    set ysouth [expr {$y0 + $height}]
+
+    # CHANNELS
+    # From the south row up: outp outn and cmc2 for the output node, then cmc1,
+    # n1p n1n and inp inn for node 1. Every stub of a pair runs to the far track
+    # of the pair, and the tracks of a pair span the same length, so both nets
+    # of a pair have the same wire length and the same crossings.
+    set y(outp) [expr {$ysouth + $margin}]
+    set y(outn) [expr {$y(outp) + $pitch}]
+    set y(cmc2) [expr {$y(outn) + $margin}]
+    set y(cmc1) [expr {$y(cmc2) + $margin}]
+    set y(n1p) [expr {$y(cmc1) + $margin}]
+    set y(n1n) [expr {$y(n1p) + $pitch}]
+    set y(inp) [expr {$y(n1n) + $margin}]
+    set y(inn) [expr {$y(inp) + $pitch}]
+    set y1 [expr {$y(inn) + $margin}]
+    set ynorth [expr {$y1 + max($height, $size(c1,y))}]
+    set ytop [expr {$ynorth + 4.0}]
+    foreach {p n} {outp outn n1p n1n inp inn} {
+        set partner($p) $n
+        set partner($n) $p
+    }
+
+    # Each array's a riser lies further out than its b riser by the a to b pin
+    # distance, and a's pin is the nearer to the channel (C1 is upside down), so
+    # both wires have the same length.
+    set xa1 [expr {$x2 + 6.0}]
+    set xb1 [expr {$xa1 + $rise(c1)}]
+    set xc1 [expr {$xb1 + 4.0}]
+    set xa2 [expr {$x2 + 6.0}]
     set xb2 [expr {$xa2 + $rise(c2)}]
     set xc2 [expr {$xb2 + 4.0}]
-    set yc2 [expr {$y0 + $rail(vss) - $cap(c2,vss)}]
+    set east [expr {max($xc1 + $size(c1,x), $xc2 + $size(c2,x))}]
+    set ycap1 [expr {$y1 + $size(c1,y)}]
+    set ycap2 [expr {$ysouth - $size(c2,y)}]
 
     cellname create lpf_core
     load lpf_core
     drc off
     snap internal
-    core::place integrator_c1 xc1 $c1_width 0 h
-    for {set k 1} {$k <= 4} {incr k} {
-        core::place transconductor xgm$k [expr {$x0 + ($k - 1) * $width}] $y0
-    }
-    core::place integrator_c2 xc2 $xc2 $yc2
+    core::place transconductor xgm1 $x0 [expr {$y1 + $height}] v
+    core::place transconductor xgm2 [expr {$x0 + $width}] [expr {$y1 + $height}] v
+    core::place transconductor xgm3 $x0 $y0
+    core::place transconductor xgm4 [expr {$x0 + $width}] $y0
+    core::place integrator_c1 xc1 $xc1 $ycap1 v
+    core::place integrator_c2 xc2 $xc2 $ycap2
 
-    # CHANNEL
-    # Tracks from the row up: outp n1p n1n outn, then cmc. The node 1 pair lies
-    # inside the output pair, so each p track runs beside a p track and each n
-    # beside an n. The two tracks of a pair span the same length, and both stubs
-    # of a pair reach its upper track, so crossings and lengths match.
-    set ytop [expr {$y0 + $height}]
-    set index 0
-    foreach net {outp n1p n1n outn} {
-        set y($net) [expr {$ytop + $margin + $index * $pitch}]
-        incr index
-    }
-    set y(cmc) [expr {$y(outn) + $margin}]
-    set ychannel [expr {$y(cmc) + $margin}]
-    foreach net {outp outn} {set upper($net) $y(outn)}
-    foreach net {n1p n1n} {set upper($net) $y(n1n)}
-    set upper(cmc) $y(cmc)
-
+    # STUBS
     # pin and net, by transconductor
     set pins {
-        1 {inp inp inn inn outp n1p outn n1n cmc cmc}
-        2 {inp outn inn outp outp n1p outn n1n cmc cmc}
-        3 {inp n1p inn n1n outp outp outn outn cmc cmc}
-        4 {inp outn inn outp outp outp outn outn cmc cmc}
+        1 {inp inp inn inn outp n1p outn n1n cmc cmc1}
+        2 {inp outn inn outp outp n1p outn n1n cmc cmc1}
+        3 {inp n1p inn n1n outp outp outn outn cmc cmc2}
+        4 {inp outn inn outp outp outp outn outn cmc cmc2}
     }
     foreach {k list} $pins {
+        set north [expr {$k <= 2}]
+        set xcell [expr {$x0 + (($k - 1) % 2) * $width}]
+        set yedge [expr {$north ? $y1 + 0.3 : $ysouth - 0.3}]
         foreach {pin net} $list {
-            set x [expr {$x0 + ($k - 1) * $width + $gm($pin)}]
-            if {$k == 1 && $pin in {inp inn}} {
-                tc::arect metal2 [expr {$x - 0.14}] [expr {$ytop - 0.3}] [expr {$x + 0.14}] $ychannel
-                core::port_label $pin metal2 [expr {$x - 0.14}] [expr {$ychannel - 0.5}] [expr {$x + 0.14}] $ychannel
-                continue
+            set x [expr {$xcell + $gm($pin)}]
+            set far $y($net)
+            if {[info exists partner($net)]} {
+                set other $y($partner($net))
+                set far [expr {$north ? min($far, $other) - 0.185 : max($far, $other) + 0.185}]
+            } else {
+                set far [expr {$far + ($north ? -0.185 : 0.185)}]
             }
-            tc::arect metal2 [expr {$x - 0.14}] [expr {$ytop - 0.3}] [expr {$x + 0.14}] [expr {$upper($net) + 0.185}]
+            tc::arect metal2 [expr {$x - 0.14}] $yedge [expr {$x + 0.14}] $far
             tc::via2 $x $y($net)
         }
     }
 
-    foreach net {outp outn} {
-        core::track $y($net) [expr {$x0 + $width + $gm(outp) - 1.0}] [expr {$xb2 + 0.3}]
+    # TRACKS
+    foreach net {outp outn n1p n1n} {
+        core::track $y($net) [expr {$x0 + $gm(outp) - 1.0}] $east
     }
-    foreach net {n1p n1n} {
-        core::track $y($net) [expr {$xb1 - 0.3}] [expr {$x0 + 2 * $width + $gm(outn) + 1.0}]
+    foreach net {cmc1 cmc2} {
+        core::track $y($net) [expr {$x0 + $gm(inp) - 1.0}] $east
     }
-    core::track $y(cmc) [expr {$x0 + $gm(inp) - 1.0}] [expr {$x0 + $width + $gm(cmc) + 0.3}]
-    core::track $y(cmc) [expr {$x0 + 2 * $width + $gm(cmc) - 0.3}] [expr {$x0 + 3 * $width + $gm(cmc) + 0.3}]
+    foreach net {inp inn} {
+        core::track $y($net) 0 [expr {$x0 + $gm(outn) + 1.0}]
+    }
 
     # ARRAY WIRING
-    set xpin [expr {$c1_width - 0.5}]
-    core::riser $xpin $cap(c1,a) $xa1 $y(n1p) $y(n1n)
-    core::riser $xpin $cap(c1,b) $xb1 $y(n1n) $y(n1n)
+    set xpin [expr {$xc1 + 0.5}]
+    core::riser $xpin [expr {$ycap1 - $cap(c1,a)}] $xa1 $y(n1p) $y(n1p)
+    core::riser $xpin [expr {$ycap1 - $cap(c1,b)}] $xb1 $y(n1n) $y(n1p)
     set xpin [expr {$xc2 + 0.5}]
-    core::riser $xpin [expr {$yc2 + $cap(c2,a)}] $xa2 $y(outp) $y(outn)
-    core::riser $xpin [expr {$yc2 + $cap(c2,b)}] $xb2 $y(outn) $y(outn)
+    core::riser $xpin [expr {$ycap2 + $cap(c2,a)}] $xa2 $y(outp) $y(outn)
+    core::riser $xpin [expr {$ycap2 + $cap(c2,b)}] $xb2 $y(outn) $y(outn)
 
-    set yvss [expr {$y0 + $rail(vss)}]
-    tc::arect metal3 [expr {$c1_width - 0.5}] [expr {$yvss - 0.165}] [expr {$x0 + 0.5}] [expr {$yvss + 0.165}]
-    tc::arect metal3 [expr {$x4 - 0.5}] [expr {$yvss - 0.165}] [expr {$xc2 + 0.5}] [expr {$yvss + 0.165}]
-
-    # en tied to vdd round the end of the pbias rail
-    set xu [expr {$x0 - 3.0}]
-    foreach net {vdd en} {
-        tc::arect metal3 $xu [expr {$y0 + $rail($net) - 0.165}] [expr {$x0 + 0.5}] [expr {$y0 + $rail($net) + 0.165}]
+    # each array's vss pin joins the vss rail round the end of the rails
+    foreach {yrail ypin xcap} [list \
+            [expr {$y1 + $height - $rail(vss)}] [expr {$ycap1 - $cap(c1,vss)}] $xc1 \
+            [expr {$y0 + $rail(vss)}] [expr {$ycap2 + $cap(c2,vss)}] $xc2] {
+        tc::arect metal3 [expr {$x2 - 0.5}] [expr {$yrail - 0.165}] [expr {$x2 + 1.25}] [expr {$yrail + 0.165}]
+        tc::arect metal3 [expr {$x2 + 0.75}] [expr {min($yrail, $ypin) - 0.165}] [expr {$x2 + 1.25}] [expr {max($yrail, $ypin) + 0.165}]
+        tc::arect metal3 [expr {$x2 + 0.75}] [expr {$ypin - 0.165}] [expr {$xcap + 0.5}] [expr {$ypin + 0.165}]
     }
-    tc::arect metal3 $xu [expr {$y0 + $rail(vdd) - 0.165}] [expr {$xu + 0.5}] [expr {$y0 + $rail(en) + 0.165}]
+
+    # SUPPLY AND CONTROL LINES
+    # Each rail of both rows runs west to its own met2 line, en to the vdd
+    # line, and vdd and vss on to the west edge.
+    foreach net $lines {
+        set yend [expr {$net in {vss vdd} ? $ytop - 0.5 : $y1 + $height - $rail($net) + 0.185}]
+        tc::arect metal2 [expr {$xline($net) - 0.14}] 0 [expr {$xline($net) + 0.14}] $yend
+    }
+    foreach {base sign} [list $y0 1 [expr {$y1 + $height}] -1] {
+        foreach net {vss vdd pbias en eeg code0 code1 code2 code3 code4} {
+            set yr [expr {$base + $sign * $rail($net)}]
+            set to [expr {$net eq "en" ? "vdd" : $net}]
+            set xw [expr {$net in {vss vdd} ? 0 : $xline($to) - 0.165}]
+            set xe [expr {$x0 + ($net eq "eeg" ? 1.0 : 0.5)}]
+            tc::arect metal3 $xw [expr {$yr - 0.165}] $xe [expr {$yr + 0.165}]
+            tc::via2 $xline($to) $yr
+        }
+    }
+    set straps [list vss 0 vdd 1.6 vdd [expr {$ytop - 2.6}] vss [expr {$ytop - 1.0}]]
+    foreach {net ys} $straps {
+        tc::arect metal3 0 $ys $east [expr {$ys + 1.0}]
+        tc::via2 $xline($net) [expr {$ys + 0.5}]
+    }
 
     # eeg joined across the seams, as each transconductor's track stops short of its edges
-    set yeeg [expr {$y0 + $rail(eeg)}]
-    for {set k 1} {$k < 4} {incr k} {
-        set x [expr {$x0 + $k * $width}]
+    foreach yeeg [list [expr {$y1 + $height - $rail(eeg)}] [expr {$y0 + $rail(eeg)}]] {
+        set x [expr {$x0 + $width}]
         tc::arect metal3 [expr {$x - 1.0}] [expr {$yeeg - 0.165}] [expr {$x + 1.0}] [expr {$yeeg + 0.165}]
     }
 
     # PORTS
-    foreach net {vss vdd pbias code0 code1 code2 code3 code4} {
-        set yr [expr {$y0 + $rail($net)}]
-        core::port_label $net metal3 $x0 [expr {$yr - 0.165}] [expr {$x0 + 1.0}] [expr {$yr + 0.165}]
+    # controls and supplies on the south edge, inputs on the west edge, node 1
+    # and the output node on the east edge, vdd and vss at both ends of each row
+    foreach net $lines {
+        core::port_label $net metal2 [expr {$xline($net) - 0.14}] 0 [expr {$xline($net) + 0.14}] 0.5
     }
-    core::port_label eeg metal3 [expr {$x0 + 0.5}] [expr {$yeeg - 0.165}] [expr {$x0 + 1.5}] [expr {$yeeg + 0.165}]
-    foreach net {n1p n1n} {
-        core::port_label $net metal3 [expr {$xa1 + 1.0}] [expr {$y($net) - 0.22}] [expr {$xa1 + 2.0}] [expr {$y($net) + 0.22}]
+    foreach net {inp inn} {
+        core::port_label $net metal3 0 [expr {$y($net) - 0.22}] 1.0 [expr {$y($net) + 0.22}]
     }
-    foreach net {outp outn} {
-        core::port_label $net metal3 [expr {$xa2 - 2.0}] [expr {$y($net) - 0.22}] [expr {$xa2 - 1.0}] [expr {$y($net) + 0.22}]
+    foreach net {n1p n1n cmc1 outp outn cmc2} {
+        core::port_label $net metal3 [expr {$east - 1.0}] [expr {$y($net) - 0.22}] $east [expr {$y($net) + 0.22}]
     }
-    foreach {net k} {cmc1 1 cmc2 3} {
-        set x [expr {$x0 + ($k - 1) * $width + $gm(cmc)}]
-        core::port_label $net metal3 [expr {$x + 1.0}] [expr {$y(cmc) - 0.22}] [expr {$x + 2.0}] [expr {$y(cmc) + 0.22}]
+    foreach {base sign} [list $y0 1 [expr {$y1 + $height}] -1] {
+        foreach net {vss vdd} {
+            set yr [expr {$base + $sign * $rail($net)}]
+            core::port_label $net metal3 0 [expr {$yr - 0.165}] 1.0 [expr {$yr + 0.165}]
+        }
+    }
+    foreach {net ys} $straps {
+        core::port_label $net metal3 [expr {$east - 1.0}] $ys $east [expr {$ys + 1.0}]
     }
 
     lassign [core::bbox lpf_core] x1 y1 x2 y2
@@ -1365,7 +1433,9 @@ set root [pwd]
 file mkdir build/layout
 cd build/layout
 draw_transconductor $root/build/xschem/transconductor.spice
-foreach cell {integrator_c1 integrator_c2 integrator_crep} {
+lassign [core::bbox transconductor] - - core::gm_width core::gm_height
+draw_capacitor_array integrator_c1 $root/build/xschem/integrator_c1.spice core::c1_area
+foreach cell {integrator_c2 integrator_crep} {
     draw_capacitor_array $cell $root/build/xschem/$cell.spice
 }
 draw_core

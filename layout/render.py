@@ -45,6 +45,11 @@ def render(gds, png, cell, width):
     index = view.load_layout(str(gds))
     if layers.is_file():
         view.load_layer_props(str(layers))
+    # Magic marks any top cell over 500 um a side as a chip top for the latch-up
+    # rules (areaid.lowTapDensity, 81/14), a box that would hide the picture.
+    for layer in view.each_layer():
+        if (layer.source_layer, layer.source_datatype) == (81, 14):
+            layer.visible = False
     layout = view.cellview(index).layout()
     top = layout.cell(cell) if cell else layout.top_cell()
     if top is None:
