@@ -648,15 +648,23 @@ cells before and after).
     diodes' units sit at the same heights and their centroids lie within
     0.04 of a column pitch. The two spare units a side are dummies on the
     guard ring, and the EEG switches sit in the array's first row. Shared
-    nets run on full-width met3 rails, so four cells abut, and eeg runs the
-    cell's width but stops short of its edges, joined across the seams by
-    lpf_core.
+    nets run on full-width met3 rails, so the cells of a row abut, and eeg
+    runs the cell's width but stops short of its edges, joined across the
+    seams by lpf_core.
   - C1, C2 and C_rep: unit arrays with the two antiparallel halves in a
     checkerboard and a ring of dummy units with both plates on vss. C_rep's
-    halves are 81 units each.
-  - lpf_core: C1, the four transconductors in a row (gm1 to gm4) and C2.
-    The node wires run in a channel above the row, each p track beside its
-    n partner over the same length.
+    halves are 81 units each. C1 takes the grid that gives the folded core
+    the least area (26 columns by 17 rows), and C2 (15 by 15) and C_rep
+    (13 by 13) the squarest.
+  - lpf_core: two rows facing each other across the node channels. The
+    south row holds gm3, gm4 and C2, and the north row gm1, gm2 and C1,
+    upside down. The output node's tracks (outp, outn, cmc2) run above the
+    south row and node 1's (cmc1, n1p, n1n, then inp and inn) below the
+    north row. The two tracks of a pair span the same length and every stub
+    of a pair runs to the pair's far track, so both nets of a pair have the
+    same length and the same crossings. The supply and control lines rise at
+    the west end from their pins on the south edge, and vdd and vss straps
+    run along the south and north edges to the east end.
 
 - layout/cmfb_bias.tcl: the CMFB and the bias cell. Each
   differential-difference pair is a 2 x 2 common-centroid quad, each half in
@@ -683,14 +691,14 @@ cells before and after).
      - Area (um2)
      - Wiring capacitance (fF)
    * - lpf_core
-     - 732365
-     - 32490
+     - 689602
+     - 33091
    * - transconductor
      - 101148
      - 6386
    * - integrator_c1
-     - 117368
-     - 4713
+     - 112662
+     - 4581
    * - integrator_c2
      - 61563
      - 2402
@@ -717,8 +725,46 @@ Areas and wiring capacitance are signoff's figures from ``signoff run
 signoff/lpf_core.toml -j 2`` in the CI run named under Performance, which
 also gave zero DRC errors (kit KLayout deck and Magic's full rules) and an
 LVS match for every drawn cell, and caught both planted layout faults. The
-EEG diode made the transconductor 381 by 265 um (403 by 196 before), while
-lpf_core, whose height C1 sets, narrowed to 2169 by 338 um.
+rows of lpf_core and integrator_c1 are from the same command on the folded
+core (commit 4710614), which passed in 12.9 minutes with the same checks.
+The EEG diode made the transconductor 381 by 265 um (403 by 196 before).
+lpf_core, one row of 2169 by 338 um before, is folded into two rows of
+1202.55 by 573.45 um for the hard macro, with its pins placed for it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+     - Layer
+     - Centre from the lower-left corner (um)
+   * - inp, inn
+     - west, node 1 channel
+     - met3
+     - x 0.5, y 286.88 and 288.08
+   * - n1p, n1n, cmc1
+     - east, node 1 channel
+     - met3
+     - x 1202.05, y 282.68, 283.88 and 279.68
+   * - outp, outn, cmc2
+     - east, output channel
+     - met3
+     - x 1202.05, y 272.48, 273.68 and 276.68
+   * - vss, vdd, pbias, eeg, code0 to code4
+     - south
+     - met2
+     - y 0.25, x 1.0 to 9.0 in that order
+   * - vss, vdd
+     - west end of each row (rails)
+     - met3
+     - x 0.5, y 164.23 and 171.38 (south row), 396.33 and 389.18 (north row)
+   * - vss, vdd
+     - east end, south and north straps
+     - met3
+     - x 1202.05, y 0.5 and 2.1 (south), 572.95 and 571.35 (north)
+
+The south row ends at x 1045.4 (C2's east edge), so the corner east of it
+and under the output channel is free for the macro.
 
 .. image:: layout.png
 
@@ -1020,7 +1066,9 @@ faults check in CI.
        output node is damped twice as hard
      - spec:eeg_model_cutoff of signoff/larkgm.toml
    * - tests/faults/uncrossed_gm2_inputs.patch
-     - gm2's inputs not crossed in the layout script
+     - gm2's inputs not crossed in the layout script, which in the folded
+       core also joins outp to outn, since gm2's input stubs share their
+       columns with gm4's
      - lvs of signoff/lpf_core.toml
    * - tests/faults/straight_latch.patch
      - the StrongARM's cross-coupled latch wired straight in its layout
@@ -1041,6 +1089,13 @@ under Performance:
   from the patched script.
 - uncrossed_gm2_inputs: LVS of lpf_core fails on gm2's mirror devices.
 - straight_latch: LVS of strongarm fails on the nets x and y.
+
+Both faults on lpf_core were rewritten for the folded core (commit
+4710614). There the faults check of signoff/lpf_core.toml caught
+uncrossed_gm2_inputs as outp and outn shorted, and eeg_diode_left_out, built
+with ``make all`` on a patched copy, gave an EEG model error of 147.3
+percent at tt (``signoff sim signoff/larkgm.toml model_eeg --corner tt``),
+against 0.05 percent without the patch.
 
 Simulation time
 ---------------
