@@ -5,16 +5,20 @@
 LAYOUT := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-FAMILIES := core cmfb ladder strongarm
+FAMILIES := core cmfb ladder strongarm calibrator
 FAMILY_SCRIPT_core := lpf_core
 FAMILY_SCRIPT_cmfb := cmfb_bias
 FAMILY_SCRIPT_ladder := ref_ladder
 FAMILY_SCRIPT_strongarm := strongarm
+FAMILY_SCRIPT_calibrator := calibrator
 FAMILY_CELLS_core := lpf_core transconductor integrator_c1 integrator_c2 integrator_crep
 FAMILY_CELLS_cmfb := cmfb bias
 FAMILY_CELLS_ladder := ref_ladder
 FAMILY_CELLS_strongarm := strongarm switch_tg
-DRAWN := $(foreach family,$(FAMILIES),$(FAMILY_CELLS_$(family)))
+FAMILY_CELLS_calibrator := calibrator
+# The calibrator places the other families' cells from their GDS and is not
+# extracted on its own: the macro's flat extraction covers it.
+DRAWN := $(foreach family,$(filter-out calibrator,$(FAMILIES)),$(FAMILY_CELLS_$(family)))
 
 .PHONY: layout extracted layout-png
 layout: $(LAYOUT)/.done
@@ -23,13 +27,14 @@ $(LAYOUT)/.done: $(patsubst %,$(LAYOUT)/.%.done,$(FAMILIES))
 
 # Magic exits 0 when a Tcl error stops the script, so every GDS is checked.
 .SECONDEXPANSION:
-$(LAYOUT)/.%.done: layout/$$(FAMILY_SCRIPT_$$*).tcl layout/shapes.tcl layout/netlist.tcl $$(addprefix $(BUILD)/xschem/,$$(addsuffix .spice,$$(filter-out lpf_core,$$(FAMILY_CELLS_$$*))))
+$(LAYOUT)/.%.done: layout/$$(FAMILY_SCRIPT_$$*).tcl layout/shapes.tcl layout/netlist.tcl $$(addprefix $(BUILD)/xschem/,$$(addsuffix .spice,$$(filter-out lpf_core calibrator,$$(FAMILY_CELLS_$$*))))
 	mkdir -p $(LAYOUT)
 	rm -f $(patsubst %,$(LAYOUT)/%.gds,$(FAMILY_CELLS_$*))
 	$(MAGIC) $< </dev/null >$(BUILD)/magic_$*.log 2>&1 || { tail -30 $(BUILD)/magic_$*.log; echo "magic failed"; exit 1; }
 	@for cell in $(FAMILY_CELLS_$*); do test -s $(LAYOUT)/$$cell.gds || { tail -30 $(BUILD)/magic_$*.log; \
 		echo "no layout for $$cell"; exit 1; }; done
 	touch $@
+$(LAYOUT)/.calibrator.done: spice/calibrator.spice $(patsubst %,$(LAYOUT)/.%.done,$(filter-out calibrator,$(FAMILIES)))
 
 # EXTRACTED NETLISTS FOR SIMULATION
 # signoff extracts each finger as a device; the merged copies keep one device
