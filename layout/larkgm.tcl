@@ -319,6 +319,7 @@ proc draw_larkgm {root} {
     top::vwire $x $ychannel $yf
     via3 $x $ychannel
     lassign [dict get $down1 pbias] x yf
+    via3 1266 $ychannel
     top::path [list 1266 $ychannel 1266 21 $x 21 $x $yf]
 
     # VCM
@@ -429,7 +430,7 @@ proc draw_larkgm {root} {
     lassign [top::cellbox calibrator] - - calibrator_width
     foreach net {vss vdd} {
         lassign [top::centre calibrator $net xcal] - y
-        top::rail_to_ring $net east [expr {145 + $calibrator_width - 0.5}] $y
+        top::rail_to_ring $net east [expr {145 + $calibrator_width - 0.5}] $y 1.0
     }
 }
 
