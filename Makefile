@@ -17,6 +17,7 @@ help:
 	@echo "make merge-check transconductor Gm and alpha with series segments merged, against Magic's own extraction"
 	@echo "make calibrate   whole-circuit calibration at tt (the main job)"
 	@echo "make test        measurement-script and search-logic tests"
+	@echo "make view        the behavioural view's testbench in Icarus and its Verilator lint"
 	@echo "make signoff     signoff run on each configuration in signoff/, as CI does"
 	@echo "make corners     whole-circuit calibration in both modes at the three corners, for the datasheet plots"
 	@echo "make comparator  StrongARM offset over 30 mismatch samples at the three corners, strongarm extracted"
