@@ -8,13 +8,17 @@ LEAVES := transconductor cmfb bias integrator_c1 integrator_c2 integrator_crep s
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all help netlists venv test calibrate signoff corners comparator plots model-plots noise-density clean
-all: netlists cosim model layout extracted logic
+all: netlists cosim model layout extracted logic macro
 
 help:
-	@echo "make all         leaf netlists, the co-simulation library, the Verilog-A model, every layout and its merged extraction, the routed logic"
+	@echo "make all         leaf netlists, the co-simulation library, the Verilog-A model, every layout and its merged extraction, the routed logic, the macro"
 	@echo "make layout      Magic draws every analog cell into build/layout, one script a family of cells"
 	@echo "make extracted   signoff extract of every drawn cell, parallel fingers merged"
 	@echo "make logic       the routed search logic for the macro: build/layout/cal_logic.gds and build/logic/cal_logic.spice"
+	@echo "make macro       the hard macro: build/layout/larkgm.gds, its LEF abstract and its LVS schematic in build/macro"
+	@echo "make macro-extracted  the macro's flat extraction with parallel fingers merged"
+	@echo "make macro-bench calibration, cutoff and clock spur of the flat macro at tt (about 25 minutes)"
+	@echo "make macro-corners  the same bench at ss_cold and ff_hot"
 	@echo "make merge-check transconductor Gm and alpha with series segments merged, against Magic's own extraction"
 	@echo "make calibrate   whole-circuit calibration at tt (the main job)"
 	@echo "make test        measurement-script and search-logic tests"

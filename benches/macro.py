@@ -71,6 +71,7 @@ renable enablesource en 1k
 veeg eeg 0 0
 
 .save v(en) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(outp) v(outn) i(vsupply)
++ v(xdut.cmp) v(xdut.strobe) v(core_vdd)
 .options klu
 .control
 tran 1u {stop} uic
@@ -86,7 +87,7 @@ meas tran supply_current avg i(vsupply) from={window_at} to={window_end}
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata {wave} vout
+wrdata {wave} vout v(done) v(en) v(xdut.cmp) v(xdut.strobe) v(code4) v(code3) v(core_vdd)
 .endc
 .end
 """

@@ -76,8 +76,8 @@ merge-check: all
 	python3 -m measure.merge_check $(MERGE_CHECK)/series/spec/alpha $(MERGE_CHECK)/fingers/spec/alpha \
 		>$(MERGE_CHECK)/series.md; status=$$?; cat $(MERGE_CHECK)/fingers.md $(MERGE_CHECK)/series.md; exit $$status
 
-# the pictures of the core and of the cells around it in the datasheet, from the last layout build
-CALIBRATOR_CELLS := integrator_crep ref_ladder strongarm switch_tg cmfb bias
-layout-png: $(LAYOUT)/.done
+# the pictures of the macro, the core and the calibrator in the datasheet, from the last layout build
+layout-png: $(LAYOUT)/.done $(LAYOUT)/larkgm.gds
+	$(PYTHON_EXE) layout/render.py doc/macro.png $(LAYOUT)/larkgm.gds --cell larkgm --width 1000
 	$(PYTHON_EXE) layout/render.py doc/layout.png $(LAYOUT)/lpf_core.gds --cell lpf_core --width 1200
-	$(PYTHON_EXE) layout/render.py doc/layout_calibrator.png --width 1200 $(patsubst %,$(LAYOUT)/%.gds,$(CALIBRATOR_CELLS))
+	$(PYTHON_EXE) layout/render.py doc/layout_calibrator.png $(LAYOUT)/calibrator.gds --cell calibrator --width 1200

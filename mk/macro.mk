@@ -6,7 +6,7 @@
 MACRO := $(BUILD)/macro
 MACRO_LEVELS := spice/lpf_core.spice spice/filter.spice spice/calibrator.spice
 
-.PHONY: macro macro-corners
+.PHONY: macro macro-bench macro-corners
 macro: $(LAYOUT)/larkgm.gds $(MACRO)/larkgm.spice
 
 $(LAYOUT)/larkgm.gds $(MACRO)/larkgm.lef: layout/larkgm.tcl layout/shapes.tcl $(LAYOUT)/.done $(LAYOUT)/cal_logic.gds
@@ -31,6 +31,9 @@ $(MERGED)/larkgm.spice: $(LAYOUT)/larkgm.gds $(MACRO)/larkgm.spice layout/merge_
 	mkdir -p $(MERGED)
 	python3 layout/merge_devices.py $(BUILD)/extracted/larkgm.spice $@
 
-# the macro bench at the two other corners, outside CI
+# The macro bench runs outside CI, at tt and at the two other corners.
+macro-bench: macro-extracted
+	signoff sim benches/macro.toml macro --corner tt --out $(BUILD)/macro_bench
+
 macro-corners: macro-extracted
-	signoff sim signoff/macro.toml macro --corner ss_cold,ff_hot -j 2 --out $(BUILD)/macro_corners
+	signoff sim benches/macro.toml macro --corner ss_cold,ff_hot -j 2 --out $(BUILD)/macro_corners
