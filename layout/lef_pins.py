@@ -130,6 +130,25 @@ def pins(path, macro):
     return found[macro]
 
 
+def outline(path, macro):
+    """Width and height (um) of one macro, from its SIZE statement."""
+    text = Path(path).read_text()
+    found = macros(text)
+    if macro not in found:
+        raise LefError(f"no macro {macro} in {path}")
+    block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block.group(1), re.M) if block else None
+    if not size:
+        raise LefError(f"macro {macro} in {path} has no SIZE")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise LefError(f"macro {macro} in {path} has a SIZE that is not two numbers") from None
+    if not (width > 0 and height > 0):
+        raise LefError(f"macro {macro} in {path} has an empty SIZE")
+    return width, height
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="List the pin names of one macro of a LEF file.")
     parser.add_argument("lef")
