@@ -17,7 +17,7 @@ help:
 	@echo "make logic       the routed search logic for the macro: build/layout/cal_logic.gds and build/logic/cal_logic.spice"
 	@echo "make macro       the hard macro: build/layout/larkgm.gds, its LEF abstract and its LVS schematic in build/macro"
 	@echo "make macro-extracted  the macro's flat extraction with parallel fingers merged"
-	@echo "make macro-bench calibration, cutoff and clock spur of the flat macro at tt (about 25 minutes)"
+	@echo "make macro-bench calibration, cutoff and clock spur of the flat macro at tt (about 35 minutes)"
 	@echo "make macro-corners  the same bench at ss_cold and ff_hot"
 	@echo "make merge-check transconductor Gm and alpha with series segments merged, against Magic's own extraction"
 	@echo "make calibrate   whole-circuit calibration at tt (the main job)"

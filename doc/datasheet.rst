@@ -73,9 +73,10 @@ Performance
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
 low). Every figure of both tables comes from the clean-clone CI run of
-commit e8558fc (``.ci/run`` with an empty HOME, which ran ``signoff run
-signoff/larkgm.toml -j 6`` and ``signoff run signoff/lpf_core.toml -j 2``
-side by side), with every analog cell extracted.
+commit f267d75 (``.ci/run`` with an empty HOME, which ran ``signoff run
+signoff/larkgm.toml -j 6`` beside ``signoff run signoff/lpf_core.toml -j 2``
+and then ``signoff run signoff/macro.toml -j 2``), with every analog cell
+extracted and the core folded into two rows.
 
 ECG mode (eeg low):
 
@@ -90,7 +91,7 @@ ECG mode (eeg low):
    * - Cutoff after calibration (Hz)
      - 141 to 159 at tt, 132 to 168 at every corner
      - 150.0
-     - 147.6
+     - 147.7
      - 152.7
    * - Trimmed code (distance to the nearer end)
      -
@@ -114,7 +115,7 @@ ECG mode (eeg low):
      - 75.7
    * - Output offset sigma, 30 samples, code 13 (mV)
      - 8 or less at tt
-     - 2.99
+     - 3.70
      -
      -
    * - Supply current, replica off, bias excluded (uA)
@@ -160,9 +161,9 @@ EEG mode (eeg high), rows of the project's own in signoff/larkgm.toml:
      - ff_hot
    * - Cutoff after calibration (Hz)
      - 70.5 to 79.5 at tt, 66 to 84 at every corner
-     - 75.25
-     - 74.12
-     - 76.61
+     - 75.27
+     - 74.14
+     - 76.63
    * - Trimmed code (distance to the nearer end)
      -
      - 14 (14)
@@ -185,7 +186,7 @@ EEG mode (eeg high), rows of the project's own in signoff/larkgm.toml:
      - 72.5
    * - Output offset sigma, 30 samples, code 13 (mV)
      - 8 or less at tt
-     - 3.17
+     - 3.99
      -
      -
    * - Supply current, replica off, bias excluded (uA)
@@ -771,8 +772,137 @@ and under the output channel is free for the macro.
 .. image:: layout_calibrator.png
 
 The pictures are written by layout/render.py (``make layout-png``): lpf_core
-above, and below it, left to right, C_rep, ref_ladder, strongarm, switch_tg,
-cmfb and bias.
+above, and below it the calibrator cell (layout/calibrator.tcl), which
+places the replica transconductor, its CMFB, C_rep, the ladder, the
+StrongARM and the fourteen switches and wires them by coordinates. The
+replica is unturned, so it sits under gm4 in the same orientation, and
+C_rep sits under C2. The cell is 950.95 by 271.99 um, and its pairs (rip and
+rin, rop and ron, capa and capb, prea and preb, tapp and tapn) are drawn to
+equal lengths.
+
+Hard macro
+----------
+
+``make macro`` draws larkgm whole (layout/larkgm.tcl): the folded lpf_core,
+cmfb1 and cmfb2, the bias cell, the calibrator cell and the routed search
+logic, wired by coordinates inside a vdd and vss ring on met5. It writes
+build/layout/larkgm.gds, the LEF abstract build/macro/larkgm.lef (Magic,
+with the macro's outline as its size), and build/macro/larkgm.spice, the
+schematic that LVS compares the layout with. That schematic is
+spice/larkgm.spice itself with the routed gate-level cal_logic in place of
+the co-simulation level, and every lower level beside it (one top). A test
+keeps the two cal_logic definitions' ports in the same order.
+
+.. image:: macro.png
+
+- The calibrator takes the south strip, with its replica under gm4 and C_rep
+  under C2. cmfb1 sits in the south-east corner, cmfb2 in the core's south
+  row beyond C2, both turned so their rails meet the node tracks that leave
+  the core's east end.
+- The logic takes the south-west corner, farthest from node 1, the output
+  node and C_rep, with the bias cell above it. Its controls run straight
+  east into the calibrator at the logic's own pin heights, and the code bus
+  rises beside it to the core's pins, the calibrator and the south edge.
+- pbias and the code bus run under the core in one channel, which crosses
+  no capacitor array and no node track. Node 1 and the output node leave
+  the core's east end as pairs and drop to their CMFBs beside it.
+- The logic's met4 rails join the ring at the supply pins; the core's rails
+  join the ring at both ends of both rows, and the calibrator's at its east
+  end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+     - Layer
+     - Position (um)
+   * - inp, inn
+     - west
+     - met3
+     - y 592.88, 594.08
+   * - outp, outn
+     - east
+     - met3
+     - y 578.48, 579.68
+   * - code0 to code4, ibias
+     - south
+     - met4
+     - x 10 to 14, 17
+   * - eeg, clk, done, en
+     - south
+     - met2
+     - x 25.75, 30.35, 45.99, 65.31
+   * - vcm, vrefp, vrefn
+     - south
+     - met4
+     - x 197, 804.5, 869.5
+   * - vss, vdd
+     - south side of the ring
+     - met5
+     - x 30 to 40 (outer band), 44 to 54 (inner band)
+
+The macro is 1300 by 900 um (1.17 mm2, aspect ratio 1.44). signoff's
+figure larkgm.area_um2 is 1.17e6 and the [[goal]] holds it to 1.2 mm2;
+signoff gives no width or height, so tests/test_macro_outline.py holds the
+LEF abstract to 1.2 mm2 and 2:1.
+
+The routed logic (``make logic``) is cal_logic from rtl/cal_logic.sv:
+cal_search with the kit's input buffers and output drivers as instances the
+flow keeps, 118 cells and 48 taps (585 transistors) in 64.31 by 64.31 um at
+30 percent utilisation. make logic writes its GDS with every pin drawn as
+metal, and its gate-level netlist as SPICE (flow/verilog_spice.py), which
+matches the GDS in LVS.
+
+signoff/macro.toml signs the macro off: DRC, LVS of the whole macro with
+its routed logic, pex, the LEF check, the area goal and one planted fault
+(code0 and code1 crossed into the calibrator in the top script), which LVS
+catches. In the CI run named under Performance: DRC found no violation
+(KLayout deck and Magic's full rules), LVS matched 3697 devices and 19
+ports, pex read 49,550 fF of wiring, the LEF check passed (1300 by 900 um,
+19 pins, no metal outside a PIN or OBS), and the fault was caught by LVS,
+which found the replica's code legs swapped.
+
+The macro's two rows are open. The macro bench (benches/macro.py, ``make
+macro-bench``) calibrates the flat extraction in ECG mode with the logic as
+the kit's transistors and vdd fed through 10 ohm, then keeps the clock
+running with the inputs quiet and reads the differential spur at the clock
+and its second and third harmonics (measure/spur.py, an exact Fourier
+integral over the simulator's points). The cutoff comes from a second deck
+on a copy of the netlist whose code and mode nets are cut from the logic's
+drivers and held at the trimmed code. Two runs at tt failed:
+
+- the flat extraction (``signoff sim`` of the macro bench at tt, as make
+  macro-bench runs it, 35.2 minutes, much of it beside a CI run): done never rose, code4
+  stayed at its reset value and strobe never fired. A 1.6 ms scratch run of
+  the same deck with more probes shows precharge, mode and rep_en jumping by up to 1.4 V at
+  the clock edge 15 cycles after en, while vdd dips by 19 mV.
+- the same top with the leaves extracted and the gate-level logic (a
+  scratch deck in build/, 23 minutes): done never rose and the code ended
+  at 0.
+
+In scratch decks the gate-level netlist alone, with the same clock,
+enable, 1 kohm sources and 10 ohm supply, raises done at 7.4158 ms, as
+co-simulation does, and a 0.6 ms run of the second top shows no such
+jumps, so the fault lies in the macro's transient and is not found yet. The two runs took 23 and 35 minutes on
+one core, so CI, which runs the macro's DRC, LVS, pex and fault after the
+drawn cells within 30 minutes, does not run the bench, and both rows stand
+in signoff/pending.
+
+The behavioural view views/larkgm.sv (module larkgm) is compiled with
+rtl/cal_search.sv and runs in Icarus Verilog (-g2012) and Verilator. It has
+the macro's pins by name and order and holds the same search logic as the
+silicon, driving a real-valued model of the replica and comparator. After
+en rises, done is asserted at the 240th rising clock edge (7.32 ms at
+32.768 kHz) and the code is valid while done is high. Lowering en resets
+done at once, and a change of eeg while en is high restarts the search:
+done falls three edges later and rises again 242 edges after the change.
+The untrimmed Gm over nominal is set with the parameters GmRatio and
+EegGmRatio, so a process spread can be chosen to reach any code. The analog
+pins have no function in the view, and outp and outn float. ``make view``
+runs its testbench (120 checks over eight instances, from ratio 1/0.7 to
+1/1.4 and beyond both ends), and a test checks that its ports are the LEF's
+pins by name.
 
 Model
 -----
@@ -1024,7 +1154,7 @@ signoff/larkgm.toml with its rows at tt.
      - 24412, 24413
    * - Hold slack, slow and fast (ns)
      - 0 or more
-     - 0.600, 0.150
+     - 0.473, 0.122
    * - Derate applied (%)
      - 5 or more
      - 5
@@ -1051,7 +1181,7 @@ faults check in CI.
      - spec:alpha of signoff/larkgm.toml
    * - tests/faults/half_bias_diode.patch
      - the bias diode at half its length, so every tail runs at half
-       current (built with ``make all``, so the drawn bias moves too)
+       current (the layouts are rebuilt too, so the drawn bias moves)
      - spec:alpha of signoff/larkgm.toml
    * - tests/faults/stale_decision.patch
      - cmp registered one edge before the decision, so each trial takes
@@ -1075,8 +1205,12 @@ faults check in CI.
      - the StrongARM's cross-coupled latch wired straight in its layout
        script, each latch device's gate on its own side
      - lvs of signoff/lpf_core.toml
+   * - tests/faults/macro_code_bits_crossed.patch
+     - code0 and code1 crossed in the macro's top script on their way to
+       the calibrator, so the replica would trim with two bits swapped
+     - lvs of signoff/macro.toml
 
-signoff's faults check caught all seven in the clean-clone CI run named
+signoff's faults checks caught all eight in the clean-clone CI run named
 under Performance:
 
 - stale_decision: 193 of 199 search cases fail.
@@ -1086,17 +1220,16 @@ under Performance:
 - half_bias_diode: alpha rises to 2.25 to 3.68 percent over the corners,
   with the drawn bias cell rebuilt from the patched netlist.
 - eeg_diode_left_out: the EEG model cutoff disagrees with the transistors by
-  146.9 to 147.8 percent over the corners, with lpf_core redrawn and extracted
-  from the patched script.
-- uncrossed_gm2_inputs: LVS of lpf_core fails on gm2's mirror devices.
+  146.9 to 147.7 percent over the corners, with lpf_core redrawn and
+  extracted from the patched script.
+- uncrossed_gm2_inputs: LVS of lpf_core finds outp and outn shorted.
 - straight_latch: LVS of strongarm fails on the nets x and y.
+- macro_code_bits_crossed: LVS of the macro finds the replica's code legs
+  swapped (XMLP0 at 6 um where the schematic has 3 um).
 
-Both faults on lpf_core were rewritten for the folded core (commit
-4710614). There the faults check of signoff/lpf_core.toml caught
-uncrossed_gm2_inputs as outp and outn shorted, and eeg_diode_left_out, built
-with ``make all`` on a patched copy, gave an EEG model error of 147.3
-percent at tt (``signoff sim signoff/larkgm.toml model_eeg --corner tt``),
-against 0.05 percent without the patch.
+The analog faults of signoff/larkgm.toml rebuild the netlists, the model,
+every layout and the merged extraction, and not the routed logic or the
+macro, which their rows do not simulate.
 
 Simulation time
 ---------------
@@ -1164,13 +1297,18 @@ now spans 55 to 65 s over its three corners and THD 37 s, against 147 to
 target by bisection (7 AC runs in place of 32, same code and noise). THD
 characterises only the ECG mode that it runs.
 
-The clean-clone CI run named under Performance took 23.7 minutes on 8
-cores and passed: signoff/larkgm.toml spent 17.1 minutes on its rows and
-4.7 on its five faults, side by side with signoff/lpf_core.toml (DRC, LVS,
-pex, rows and faults), which ended first. The two runs before it took 36.7
-minutes (commit 9efa999, with the alpha bench's full sweep) and 33.4 minutes
-(commit b53e6cf, with the DC-swept model characterisation). Each calibrate
-run of the CI run, with every core busy:
+The clean-clone CI run named under Performance took 21.2 minutes on 8
+cores and passed. signoff/larkgm.toml spent 14.0 minutes on its rows and 4.1
+on its five faults on six cores. On the other two, signoff/lpf_core.toml
+(DRC, LVS, pex, rows and faults) ended after 10.7 minutes, make
+macro-extracted took 1.3 minutes, and signoff/macro.toml 6.2 minutes (DRC
+3.6, LVS and pex 3.6 side by side, then its fault 2.6). Building everything
+(make all, with the routed logic and the macro) and the tests took 3.0
+minutes before any sign-off. The runs
+before it took 36.7 minutes (commit 9efa999, with the alpha bench's full
+sweep), 33.4 minutes (commit b53e6cf, with the DC-swept model
+characterisation) and 23.7 minutes (commit e8558fc, without the macro). Each
+calibrate run of the CI run, with every core busy:
 
 .. list-table::
    :header-rows: 1
@@ -1180,17 +1318,18 @@ run of the CI run, with every core busy:
      - ss_cold
      - ff_hot
    * - ECG, transient
-     - 517
-     - 498
-     - 541
+     - 406
+     - 413
+     - 436
    * - EEG, transient
-     - 490
-     - 498
-     - 534
+     - 438
+     - 429
+     - 465
 
-The EEG calibrate runs started 5.3 to 6.7 minutes after the ECG ones,
-because signoff starts the benches in the order of the rows, locked rows
-first, so they set the length of the rows.
+The EEG calibrate runs start after the ECG ones, because signoff starts the
+benches in the order of the rows, locked rows first, so they set the length
+of the rows. The macro bench is not in CI: its two runs took 23 and 35 minutes on
+one core (Hard macro).
 
 Each bench's minutes stay at 15.
 
@@ -1259,3 +1398,12 @@ Open items
   other than its noise bench, nor in drift or mismatch.
 - The smallest EEG decision margin, 0.57 mV at ss_cold, is near the
   comparator's offset sigma there, so that decision rests on mismatch.
+- The macro bench does not reach done in a flat transient (Hard macro), so
+  the macro's cutoff and clock spur rows are open, its cutoff has not been
+  compared with the leaves' calibrate at tt, and make macro-corners has not
+  run. The two runs took 23 and 35 minutes on one core, more than CI can
+  hold.
+- The runs outside CI (make crossings, mismatch, drift, mode-change,
+  capacitors, merge-check, noise-density, sweep and ecg) were made on the
+  core in one row, before the fold. The folded core trims to the same
+  codes in CI.

@@ -259,8 +259,9 @@ table keeps each finding, what was done about it and the run that covers it.
      - The half-bias-diode fault built only the netlists, so it would not
        reach the drawn bias cell.
      - medium
-     - The fault builds with ``make all``, and the bias layout reads its
-       sizes from the netlist.
+     - The fault rebuilds the netlists, the model, every layout and the
+       merged extraction, and the bias layout reads its sizes from the
+       netlist.
      - faults check of signoff/larkgm.toml, caught by spec:alpha (CI).
    * - R29
      - Dumping half of each leg's units in EEG mode would double the legs'
@@ -279,16 +280,30 @@ table keeps each finding, what was done about it and the run that covers it.
        .noise), checked once against the default solver; the noise bench
        finds its code by bisection; THD characterises only the mode it
        runs; the model's transconductor sweep takes Gm and gout from AC
-       runs, because every DC point of it needs gmin stepping. The macro is
-       the next step.
+       runs, because every DC point of it needs gmin stepping. The macro's
+       configuration runs after the drawn cells' on the same two cores, and
+       its bench runs outside CI (make macro-bench).
      - CI's duration on a clean clone: 36.7 minutes before the alpha
        sweeps were cut, 33.4 minutes after, 23.7 minutes with the AC sweep
-       (commit e8558fc, datasheet, Simulation time). Not yet shown: room for
-       the macro configuration.
+       (commit e8558fc) and 21.2 minutes with the macro configuration (commit f267d75, datasheet,
+       Simulation time). Two runs of the macro bench at tt took 23 and 35
+       minutes on one core, so CI runs the macro's DRC, LVS, pex, LEF check and fault
+       but not its bench, whose two rows stay open.
+   * - R31
+     - The macro's LVS schematic and the simulated top could be two
+       circuits.
+     - medium
+     - One top: the macro's schematic is spice/larkgm.spice with the routed
+       gate-level cal_logic in place of the co-simulation level (make
+       macro), and a test keeps both cal_logic definitions' ports in order.
+     - LVS of the whole macro in signoff/macro.toml (CI) and
+       tests/test_cal_logic_ports.py. Not yet shown: the comparison of the
+       macro's cutoff with larkgm.toml's calibrate, because the macro bench
+       does not reach done.
 
 The move past 84/42 pF, with the larger mirror units, is R14.
 R11 to R19 come from a second review of the first whole circuit and of the
 plan for the drawn core, R20 to R28 from a review of the first
-signed-off landing and of the plan beyond the specification, and R29 and
-R30 from a review of the EEG transconductor and of the plan for the hard
+signed-off landing and of the plan beyond the specification, and R29 to
+R31 from a review of the EEG transconductor and of the plan for the hard
 macro.

@@ -290,6 +290,50 @@ Model sweep at one gmin stepping a point
    percent and need 64 operating points in place of 288 DC points. CI
    (commit e8558fc) took 23.7 minutes.
 
+Hard macro
+----------
+
+Kit buffers left without supplies in the routed logic
+   The flow skips cells marked dont_touch when it connects supplies, so the
+   19 kit buffers and drivers in cal_logic had open power pins.
+   flow/pdn.tcl lifts the mark while it connects them.
+
+Hold repair stopped on the input buffers
+   Hold repair stops (RSZ-3009) when an input's only load is a protected
+   cell. flow/post_cts.tcl lifts the protection from the four input buffers
+   for that step, and the repair puts delay cells ahead of en and eeg with
+   both buffers kept, which the port test checks.
+
+Logic pins missing from LVS
+   The flow writes its pins only as pin shapes, which signoff's flattened
+   layout does not keep, and the routed wires stop 0.1 um short of the south
+   pins. flow/pin_metal.py draws every pin shape as metal and fails if a
+   label is left on no metal.
+
+Parallel make broke the flow
+   Under make -j the outer make's flags reached the flow's own make, whose
+   steps then raced. flow/run.py clears them before it calls the flow.
+
+pbias split from cmfb1
+   The first LVS of the macro found 1060 nets against 1059, with cmfb1's
+   pbias gates apart. The route from the channel under the core down to
+   cmfb1 began with a vertical leg and no via from the channel's met3.
+   layout/larkgm.tcl now places that via.
+
+Aspect ratio goal not measurable
+   A [[goal]] on larkgm.width_um / larkgm.height_um stopped the macro's
+   sign-off with an error, because signoff gives an analog cell's area but
+   not its sides. The area stays a goal, and tests/test_macro_outline.py
+   holds the LEF abstract's outline to 1.2 mm2 and 2:1.
+
+Macro bench never reaches done
+   Two flat transients of the macro at tt never raised done (datasheet,
+   Hard macro). The flat extraction's run showed the logic's outputs
+   jumping by up to 1.4 V at a clock edge in the settle window, while the
+   gate-level logic alone, with the same sources and supply resistor,
+   reaches done at the co-simulated time. The cause is not found yet, and
+   the two runs took 23 and 35 minutes on one core, longer than CI can hold.
+
 Model
 -----
 
