@@ -72,7 +72,10 @@ veeg eeg 0 0
 
 .save v(en) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(outp) v(outn) i(vsupply)
 + v(xdut.cmp) v(xdut.strobe) v(core_vdd)
-.options klu
+* At the default trtol of 7 the steps across the logic's clock edges are
+* too long, and the flip-flops' outputs jump by up to 1.4 V in the settle
+* window. The co-simulated benches run at 1, which ngspice sets for XSPICE.
+.options klu trtol=1
 .control
 tran 1u {stop} uic
 let half = {half_vdd}

@@ -884,7 +884,12 @@ drivers and held at the trimmed code. Two runs at tt failed:
 In scratch decks the gate-level netlist alone, with the same clock,
 enable, 1 kohm sources and 10 ohm supply, raises done at 7.4158 ms, as
 co-simulation does, and a 0.6 ms run of the second top shows no such
-jumps, so the fault lies in the macro's transient and is not found yet. The two runs took 23 and 35 minutes on
+jumps. A 1.6 ms scratch run of the flat deck with ngspice's trtol at 1 (the
+value that ngspice sets for the co-simulated benches, which hold XSPICE
+devices) shows none of the jumps either, and its first precharge comes at
+1.40 ms, as the logic's timing gives. At the default trtol of 7 the steps
+across the clock edges grow too long for the flip-flops. The bench now runs
+at trtol 1; no whole run has been made with it. The two runs took 23 and 35 minutes on
 one core, so CI, which runs the macro's DRC, LVS, pex and fault after the
 drawn cells within 30 minutes, does not run the bench, and both rows stand
 in signoff/pending.
@@ -1398,8 +1403,9 @@ Open items
   other than its noise bench, nor in drift or mismatch.
 - The smallest EEG decision margin, 0.57 mV at ss_cold, is near the
   comparator's offset sigma there, so that decision rests on mismatch.
-- The macro bench does not reach done in a flat transient (Hard macro), so
-  the macro's cutoff and clock spur rows are open, its cutoff has not been
+- The macro bench did not reach done in two flat transients at ngspice's
+  default trtol (Hard macro); it now runs at trtol 1, untried over a whole
+  run, so the macro's cutoff and clock spur rows are open, its cutoff has not been
   compared with the leaves' calibrate at tt, and make macro-corners has not
   run. The two runs took 23 and 35 minutes on one core, more than CI can
   hold.

@@ -299,7 +299,7 @@ table keeps each finding, what was done about it and the run that covers it.
      - LVS of the whole macro in signoff/macro.toml (CI) and
        tests/test_cal_logic_ports.py. Not yet shown: the comparison of the
        macro's cutoff with larkgm.toml's calibrate, because the macro bench
-       does not reach done.
+       has not yet reached done.
 
 The move past 84/42 pF, with the larger mirror units, is R14.
 R11 to R19 come from a second review of the first whole circuit and of the

@@ -331,8 +331,12 @@ Macro bench never reaches done
    Hard macro). The flat extraction's run showed the logic's outputs
    jumping by up to 1.4 V at a clock edge in the settle window, while the
    gate-level logic alone, with the same sources and supply resistor,
-   reaches done at the co-simulated time. The cause is not found yet, and
-   the two runs took 23 and 35 minutes on one core, longer than CI can hold.
+   reaches done at the co-simulated time. The co-simulated benches run at
+   trtol 1, which ngspice sets for XSPICE devices, while the flat macro ran
+   at the default of 7, so its steps across the clock edges were too long.
+   A 1.6 ms run at trtol 1 shows no jumps and the first precharge on time.
+   The bench now sets trtol to 1, untried over a whole run. The two runs
+   took 23 and 35 minutes on one core, longer than CI can hold.
 
 Model
 -----

@@ -75,7 +75,7 @@ first is ECG mode and the second EEG mode.
 | LVS of the ten drawn cells | match | match | | | layout |
 | Macro outline (um, mm2, aspect ratio) | 1.2 mm2 or less, 2:1 or less | 1300 by 900, 1.17, 1.44 | | | layout |
 | Macro DRC errors; LVS with the routed logic; LEF check | 0; match; pass | 0; 3697 devices match; pass | | | layout |
-| Macro cutoff after calibration (Hz); clock spur (uV) | 141 to 159; 10 or less | open: the flat transient does not reach done | | | flat extraction |
+| Macro cutoff after calibration (Hz); clock spur (uV) | 141 to 159; 10 or less | open: two flat transients did not reach done | | | flat extraction |
 | Model cutoff against transistors, codes 0, 13, 31 (%) | 3 or less | 0.047, 0.047 | 0.039, 0.039 | 0.058, 0.056 | model and all analog extracted |
 | THD, 600 mVpp differential at 40 Hz, ECG (dB) | -46 or less (stretch) | -56.9 | -59.4 | -53.8 | model |
 | Search bench failures, of cases | 0, of 32 or more | 0 of 199 | | | Verilator co-simulation around the model |
@@ -125,7 +125,7 @@ signoff/pending. On a clean clone with an empty HOME it took 21.2 minutes
 on 8 cores (commit f267d75), with signoff/larkgm.toml and
 signoff/lpf_core.toml at SIGNOFF PASS and signoff/macro.toml at SIGNOFF OPEN
 (its two bench rows in signoff/pending, because the macro bench took 23 and
-35 minutes in two runs and does not reach done yet). The datasheet (Simulation time and
+35 minutes in two runs and did not reach done in either). The datasheet (Simulation time and
 Hard macro) says where the time goes.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off
