@@ -72,9 +72,9 @@ veeg eeg 0 0
 
 .save v(en) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(outp) v(outn) i(vsupply)
 + v(xdut.cmp) v(xdut.strobe) v(core_vdd)
-* At the default trtol of 7 the steps across the logic's clock edges are
-* too long, and the flip-flops' outputs jump by up to 1.4 V in the settle
-* window. The co-simulated benches run at 1, which ngspice sets for XSPICE.
+* trtol 1 is the value ngspice sets for the co-simulated benches (XSPICE).
+* No whole run of this bench has been made with it, and it has not been
+* shown to let the flat logic reach done (Design failures, Hard macro).
 .options klu trtol=1
 .control
 tran 1u {stop} uic

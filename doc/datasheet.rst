@@ -881,18 +881,13 @@ drivers and held at the trimmed code. Two runs at tt failed:
   scratch deck in build/, 23 minutes): done never rose and the code ended
   at 0.
 
-In scratch decks the gate-level netlist alone, with the same clock,
-enable, 1 kohm sources and 10 ohm supply, raises done at 7.4158 ms, as
-co-simulation does, and a 0.6 ms run of the second top shows no such
-jumps. A 1.6 ms scratch run of the flat deck with ngspice's trtol at 1 (the
-value that ngspice sets for the co-simulated benches, which hold XSPICE
-devices) shows none of the jumps either, and its first precharge comes at
-1.40 ms, as the logic's timing gives. At the default trtol of 7 the steps
-across the clock edges grow too long for the flip-flops. The bench now runs
-at trtol 1; no whole run has been made with it. The two runs took 23 and 35 minutes on
-one core, so CI, which runs the macro's DRC, LVS, pex and fault after the
-drawn cells within 30 minutes, does not run the bench, and both rows stand
-in signoff/pending.
+Both runs were made at ngspice's default trtol of 7. The cause of the two
+failures is not established. The bench now sets trtol to 1, the value
+ngspice sets for the co-simulated benches, which hold XSPICE devices; no
+whole run has been made with it, so the bench's present settings have not
+been shown to reach done. The two runs took 23 and 35 minutes on one core,
+so CI, which runs the macro's DRC, LVS, pex and fault after the drawn cells
+within 30 minutes, does not run the bench, and both rows stand in signoff/pending.
 
 The behavioural view views/larkgm.sv (module larkgm) is compiled with
 rtl/cal_search.sv and runs in Icarus Verilog (-g2012) and Verilator. It has
@@ -1403,12 +1398,12 @@ Open items
   other than its noise bench, nor in drift or mismatch.
 - The smallest EEG decision margin, 0.57 mV at ss_cold, is near the
   comparator's offset sigma there, so that decision rests on mismatch.
-- The macro bench did not reach done in two flat transients at ngspice's
-  default trtol (Hard macro); it now runs at trtol 1, untried over a whole
-  run, so the macro's cutoff and clock spur rows are open, its cutoff has not been
-  compared with the leaves' calibrate at tt, and make macro-corners has not
-  run. The two runs took 23 and 35 minutes on one core, more than CI can
-  hold.
+- The macro bench did not reach done in two flat transients (Hard macro),
+  the cause is not established, and its present settings (trtol 1) have
+  not been shown to reach done. So the macro's cutoff and clock spur rows
+  are open, its cutoff has not been compared with the leaves' calibrate at
+  tt, and make macro-corners has not run. The two runs took 23 and 35
+  minutes on one core, more than CI can hold.
 - The runs outside CI (make crossings, mismatch, drift, mode-change,
   capacitors, merge-check, noise-density, sweep and ecg) were made on the
   core in one row, before the fold. The folded core trims to the same

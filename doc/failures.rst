@@ -327,16 +327,13 @@ Aspect ratio goal not measurable
    holds the LEF abstract's outline to 1.2 mm2 and 2:1.
 
 Macro bench never reaches done
-   Two flat transients of the macro at tt never raised done (datasheet,
-   Hard macro). The flat extraction's run showed the logic's outputs
-   jumping by up to 1.4 V at a clock edge in the settle window, while the
-   gate-level logic alone, with the same sources and supply resistor,
-   reaches done at the co-simulated time. The co-simulated benches run at
-   trtol 1, which ngspice sets for XSPICE devices, while the flat macro ran
-   at the default of 7, so its steps across the clock edges were too long.
-   A 1.6 ms run at trtol 1 shows no jumps and the first precharge on time.
-   The bench now sets trtol to 1, untried over a whole run. The two runs
-   took 23 and 35 minutes on one core, longer than CI can hold.
+   Two flat transients of the macro at tt, at ngspice's default trtol of 7,
+   never raised done (datasheet, Hard macro). In the flat extraction's run
+   the logic's outputs jumped by up to 1.4 V at a clock edge in the settle
+   window. The cause is not established, and there is no fix yet: the bench
+   now sets trtol to 1, but no whole run has been made with it, so that
+   setting has not been shown to reach done. The two runs took 23 and 35
+   minutes on one core, longer than CI can hold.
 
 Model
 -----
